@@ -1,0 +1,44 @@
+import argparse
+import sys
+
+from . import KIT
+from .errors import UcslicesError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ucslices")
+    parser.add_argument("--kit", default=KIT, help="process kit (only ihp-sg13g2)")
+    parser.add_argument("--template", default=None, help="slice template TOML")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="layout and LEF of one cell")
+    build.add_argument("cell")
+
+    char = commands.add_parser("char", help="characterise the built cells at one corner")
+    char.add_argument("--corner", required=True, choices=["typ", "slow"])
+
+    commands.add_parser("verilog", help="Verilog models from the characterisation tables")
+
+    args = parser.parse_args(argv)
+    if args.kit != KIT:
+        print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
+        return 2
+
+    try:
+        if args.command == "build":
+            from .build import build
+            build(args.cell, template_path=args.template)
+        elif args.command == "char":
+            from .char import run
+            run(args.corner)
+        elif args.command == "verilog":
+            from .char.verilog import write_all
+            write_all()
+    except UcslicesError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+# uc-slices build, characterisation and sign-off
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CELLS = ucml_buf
+CORNERS = typ slow
+CONFIG = signoff/ucslices.toml
+EXTRA = signoff/ucslices-corners.toml
+TIMES = build/times.txt
+
+.PHONY: all build extract char verilog signoff check corners views test clean
+.PHONY: $(CELLS:%=build-%) $(CORNERS:%=char-%)
+
+all: check
+
+# layout, CDL and LEF, one process per cell
+build: $(CELLS:%=build-%)
+
+$(CELLS:%=build-%): build-%:
+	$(PYTHON) -m ucslices build $*
+
+extract:
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+# One ngspice thread per corner, so that make -j sets the load.
+char: $(CORNERS:%=char-%)
+
+$(CORNERS:%=char-%): export OMP_NUM_THREADS = 1
+$(CORNERS:%=char-%): char-%:
+	$(PYTHON) -m ucslices char --corner $*
+
+verilog:
+	$(PYTHON) -m ucslices verilog
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# Each step runs in its own make so that a stage finishes before the next
+# starts under -j, and its time goes to build/times.txt for CI.
+define stage
+@mkdir -p build; start=$$(date +%s); \
+$(MAKE) --no-print-directory $(1); status=$$?; \
+echo "$(1) $$(( $$(date +%s) - start ))" >> $(TIMES); \
+exit $$status
+endef
+
+check:
+	@mkdir -p build; rm -f $(TIMES)
+	$(call stage,build)
+	$(call stage,extract)
+	$(call stage,char)
+	$(call stage,verilog)
+	$(call stage,signoff)
+
+corners:
+	@if [ ! -f $(EXTRA) ]; then \
+		echo "$(EXTRA) is not written yet, so there is nothing to run for the fast, sf and fs corners"; \
+		exit 1; \
+	fi
+	$(SIGNOFF) run $(EXTRA)
+
+# committed views, copied from build/ by hand and never by CI
+views:
+	@for pair in build/lef/*.lef:lef build/verilog/*.v:cells build/char/*.csv:doc/char build/lib/*.lib:lib; do \
+		pattern=$${pair%%:*}; folder=$${pair##*:}; \
+		set -- $$pattern; \
+		if [ ! -e "$$1" ]; then \
+			case $$folder in lib) echo "no Liberty in build/lib yet"; continue;; esac; \
+			echo "nothing matches $$pattern, run make check first"; exit 1; \
+		fi; \
+		mkdir -p $$folder; \
+		for file in "$$@"; do cp -v "$$file" $$folder/; done; \
+	done
+
+test:
+	$(PYTHON) -m pytest
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+Design review
+=============
+
+Before any design work the plan was worked through concrete cases at the
+worst corner and with real loads. Every fault that could be shown is listed
+here with its failing case, the fix that went into the plan, and the test or
+run that covers it. A step number is a step of the order of work in the
+uc-slices architecture. Where the covering test comes with a later step, the
+row says so and the item stays in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Sizing from Vswing = Ibias R/2 gave 240 uA into 2.5 kOhm. A branch that
+       takes the whole tail then drops 0.60 V, well over the 0.40 V maximum,
+       and a two-level stack needs 1.15 V at the slow corner where only
+       1.08 V is there. The hand delay is off by a factor of 2 from what the
+       replica loop builds.
+     - high
+     - Vsw = Ibias R, because a switched branch carries the whole tail. The
+       design point is 120 uA, 2.5 kOhm and 0.30 V.
+     - The ucml_buf_swing spec row at typ and slow. The hand-calculated swing
+       point of ``tests/test_char.py``. The sizing report ``doc/sizing.md``,
+       which sets both equations beside the extracted swing at typ and slow,
+       comes with the reports of step 4 and is pending.
+   * - DR-2
+     - An 8 fF load is less than one gate of the next stage. ucml_buf drives
+       three gates per side, about 18 fF, so a 20 ps edge cannot be had and
+       more current does not help, since the gates grow with it.
+     - high
+     - The load is taken per net from the lane netlist. The lane's rate is a
+       reported figure with a stretch row and gates nothing.
+     - For ucml_buf's own output, the char bench loads it with three pairs
+       and the wire. The lane rate (slice_1_rate) comes with the lane slice
+       and is pending.
+   * - DR-3
+     - In ucml_dly, FAST = SLOW = 1 sends twice the tail into the load (a
+       0.60 V swing, or a saturated load), and FAST = SLOW = 0 leaves both
+       outputs at VDD, so Q = QN.
+     - high
+     - Two half tails, one steered by FAST and one by SLOW, so the output
+       always switches the whole Ibias. Settings 00 and 11 both give the
+       interpolated delay.
+     - Logic with levels at every FAST and SLOW vector, and the rows
+       ucml_dly_swing_fast, ucml_dly_swing_slow and ucml_dly_swing_mid at
+       typ and slow. Pending with ucml_dly (step 3).
+   * - DR-4
+     - With VDD absent, ls_up's latch powers up in either state. Once ISO is
+       released with VDD dead, ENECHO shows that state and can read 1 for a
+       lane without power. Waiting for a "VDD good" before releasing ISO is
+       circular.
+     - high
+     - A weak default pull-down on the output and a weak pull-up on the
+       opposite node, sized to lose against the input devices at VDD 1.08 V
+       and VDDH 3.6 V. The power-up order is fixed in the plan.
+     - The rows ls_up_off_from_high, ls_up_off_from_low (ENECHO must read 0
+       with VDD at 0 V) and ls_up_contention. Pending with ls_up (step 2).
+   * - DR-5
+     - An NWell tie under the middle rail of an 18-track cell shorts VDD to
+       VDDH through the island. A moat of 1.8 um from the cell edge leaves
+       1.56 um to a kit neighbour whose NWell overhangs by 0.24 um, which
+       NW.b1 flags.
+     - medium
+     - No NWell tie under the middle rail. The island stays at least 2.04 um
+       from each side edge, and our own NWell overhangs by the kit's 0.24 um.
+     - The ``[tall]`` table of ``ucslices/template.toml`` holds the rule.
+       signoff's lvs of ls_up, iso_lo and iso_hi, abutment with kit cells and
+       drc of the routed block check it. Pending with ls_up and iso_lo
+       (step 2).
+   * - DR-6
+     - A lane draws about 1.7 mA, and a 0.44 um Metal1 rail may carry
+       0.44 mA at the kit's 1 mA/um. The rail shared by two flipped lanes
+       carries twice that, and its drop over 165 um eats the headroom margin
+       at the slow corner.
+     - high
+     - Metal3 straps over the MCML rails, fed from vertical block straps at a
+       pitch that keeps each segment under its limit. The rail drop is part
+       of the headroom budget.
+     - The straps and tracks of ``ucslices/template.toml`` and
+       ``tests/test_template.py``. Our own current-density check over the
+       lane's supply network, with its tests, and the rail drop in
+       ``doc/headroom.md`` come with the lane slice and are pending.
+   * - DR-7
+     - build and char wrote straight into the committed lef/ and lib/, so CI
+       overwrote the committed views before they were compared, and a stale
+       LEF could ship.
+     - high
+     - Every command writes under build/ only. ``make views`` copies the
+       views into the committed folders, and CI never runs it.
+     - signoff's rebuilt check, which compares each committed view with the
+       one CI has just built, and ``make views``.
+   * - DR-8
+     - The lane slice target of 650 um2 is less than the plan's own devices
+       take: about 625 um2 of MCML fingers at the first sizing plus 305 um2
+       for seven double-height crossing cells.
+     - medium
+     - The target is restated as 900 um2 for one lane with its own crossing
+       cells. MCML blocks may raise their NWell edge, because they never abut
+       kit cells.
+     - The specification's goal on slice_1.area_um2 and ``doc/area.md``.
+       Pending with the lane slice (step 3) and the area report (step 4).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - ls_up's default devices are always on. With the output high, the weak
+       pull-down (gate at VDDH) conducts against the cross-coupled PMOS and
+       draws about 10 uA from VDDH, so the specification's 100 nA static
+       limit cannot be met.
+     - high
+     - To come: the default devices are turned off while VDD is present, for
+       example by a VDD detector in the VDDH domain. The limits stay as they
+       are.
+     - The ls_up_static and ls_up_off rows, once ls_up is built. Pending.
+   * - R2-2
+     - The replica OTA cannot pull VBP far down, so loads sized for its
+       output range sit in saturation at full swing. They then act as current
+       sources, and a tail 5% off the replica's swells the swing to about
+       0.5 V.
+     - high
+     - The loads are sized to stay in triode at full swing, with VBP driven
+       close to VSS. ucml_buf's loads need VBP at 0.10 V at the slow corner
+       in the schematic run. The OTA's output stage comes with ucml_bias.
+     - The swing_offset_v figure of ``benches/ucml_buf.sp``, a copy of the
+       cell on a tail 5% above the replica's. It is recorded in every run,
+       and no row gates it yet.
+   * - R2-3
+     - ls_up sinks its contention current through input A, but every bench
+       drives A from an ideal source. A real driver's output can rise under
+       that current and slow or stop the switch.
+     - medium
+     - ls_up_weak drives A from the extracted ls_dn through the routed wire
+       resistance, and the datasheet states the weakest driver allowed.
+     - ls_up_contention on that bench. Pending with ls_up and ls_dn.
+   * - R2-4
+     - The contention bench misses low VDD at -40 C, where the input devices
+       are weakest against the cross-coupled pair.
+     - medium
+     - ls_up_weak also runs at -40 C with VDD 1.08 V and VDDH 3.6 V, for ss
+       and for the sf-type corners, against the same 2 ns limit.
+     - ls_up_contention at those points. Pending with ls_up.
+   * - R2-5
+     - The ENECHO bench starts with VDD at 0 V and never removes VDD while the
+       latch holds a 1, which is how a lane loses its supply in use.
+     - high
+     - A from-high run starts with VDDH up, VDD on and A = 1, ramps VDD and A
+       to 0 with ISO released, and applies the 0.33 V limit 1 us later.
+     - ls_up_off_from_high on that run. Pending with ls_up.

@@ -1,0 +1,11 @@
+"""Cell generators, by cell name."""
+
+from importlib import import_module
+
+GENERATORS = {
+    "ucml_buf": "ucml_buf",
+}
+
+
+def generator(name):
+    return import_module(f".{GENERATORS[name]}", __name__)

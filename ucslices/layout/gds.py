@@ -1,0 +1,25 @@
+"""GDS out of a PDKMaster drawing, with the kit's boundary layer."""
+
+import klayout.db as kdb
+from pdkmaster.io.klayout import export2db
+
+from c4m.pdk import ihpsg13g2 as pdk
+
+# prBoundary as the kit's own cells draw it
+BOUNDARY = (189, 4)
+
+
+def write(drawing, width, height, path):
+    layout = export2db(drawing.cell, gds_layers=pdk.gds_layers,
+                       textgds_layers=pdk.textgds_layers, add_pin_label=True, merge=True)
+    layout.dbu = 0.001
+    top = layout.cell(drawing.cell.name)
+
+    boundary = layout.layer(*BOUNDARY)
+    top.shapes(boundary).insert(kdb.DBox(0, 0, width, height))
+
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return layout

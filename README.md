@@ -1,0 +1,91 @@
+# uc-slices
+
+uc-slices is a library of full-custom cells for a four-lane MOS current-mode logic (MCML) data slice on IHP SG13G2. Each lane carries differential CML data through a delay cell, a buffer, an XOR2, an AND2 and a MUX2 on a switchable 1.2 V supply. Its mode bits come from an always-on 3.3 V control domain through isolation cells and level shifters, which are in the library too. Every cell is pitch-matched to one slice template (`ucslices/template.toml`), so the lanes tile by abutment and the row cells share rows with the kit's own cells.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| ucml_buf | Z = A | being built |
+| ucml_xor2 | Z = A ^ B, B at CMOS level | pending |
+| ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
+| ucml_mux2 | Z = S ? D1 : D0 | pending |
+| ucml_dly | Z = A, delay set by FAST and SLOW | pending |
+| ucml_bias | VBN and VBP from IREF, swing held by a replica loop | pending |
+| ucml_tap | lane supply and bias entry, well ties, bias decoupling | pending |
+| ucml_end | closes a lane | pending |
+| ls_up | 1.2 V to 3.3 V shifter, output 0 without VDD | pending |
+| ls_dn | 3.3 V to 1.2 V shifter with true and complement outputs | pending |
+| iso_lo | X = A & !ISO | pending |
+| iso_hi | X = A or ISO | pending |
+| slice_1 | one lane tiled from the leaf cells | pending |
+
+A pending cell is still listed in the sign-off configuration. Its checks fail and are printed with their reason from `signoff/pending`.
+
+## Setting up
+
+On a fresh machine of the project's kind, as root, this runs the whole CI job. It installs what is missing, builds a Python 3.11 venv in `.venv`, runs the tests and then `make check`:
+
+```
+bash .ci/run
+```
+
+To pass the tests alone:
+
+```
+python3.11 -m venv .venv && .venv/bin/pip install -r requirements.txt && .venv/bin/python -m pytest
+```
+
+The commands below are run from the repository root with that venv, since the package is used as `python -m ucslices` and is not installed.
+
+## Tests
+
+```
+.venv/bin/python -m pytest
+```
+
+`make test` runs the same. The tests are for the project's own code and never repeat what `signoff` checks.
+
+## Commands
+
+Every command writes only under `build/`.
+
+| Command | Writes |
+|---|---|
+| `python -m ucslices build CELL` | build/gds/CELL.gds, build/lef/CELL.lef |
+| `python -m ucslices slice --lanes N` | tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
+| `python -m ucslices char --corner C` | build/lib/ucslices_C.lib for the CMOS cells, build/char/mcml_C.csv for the MCML cells, from one ngspice session on the netlists that `signoff extract` wrote |
+| `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | build/ssn/ rows of peak-to-peak supply and output noise |
+| `make check` | builds everything and runs `signoff run signoff/ucslices.toml` (typ and slow) |
+| `make corners` | the same for fast, sf and fs |
+| `make views` | copies build/ views into the committed folders |
+
+The Makefile splits `make check` into targets that can each be rerun alone:
+
+| Target | Runs |
+|---|---|
+| `build` | `python -m ucslices build CELL` for every cell in `CELLS`, one process each |
+| `extract` | `signoff extract signoff/ucslices.toml` on the same cells |
+| `char` | `python -m ucslices char` at the typ and slow corners |
+| `verilog` | `python -m ucslices verilog` |
+| `signoff` | `signoff run signoff/ucslices.toml`, whole |
+| `views` | copies build/lef, build/verilog, build/char and build/lib into lef/, cells/, doc/char/ and lib/ |
+| `clean` | removes build/ |
+
+`make corners` fails for now, because the configuration for the fast, sf and fs corners is not written yet. CI never runs `make views`. The committed views are updated by hand, and signoff's rebuilt check compares each of them with the copy that CI has just built.
+
+## Sign-off
+
+Sign-off is the `signoff` command, which is installed on the machine (`/usr/local/bin/signoff`) and is not part of this repository. `signoff help` describes it. We configure it in `signoff/ucslices.toml`, which includes the specification's locked limits (`signoff/ucslices.limits.toml`). That file is a locked copy and is never edited here.
+
+Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason, so the run is not a failure but the library is not signed off either. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail `make check` and CI.
+
+The same machine provides the other tools that the flow and `signoff` use: ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA and Yosys, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Note that the machine's `PDK` variable names another kit, so our ngspice runs set `PDK=ihp-sg13g2` before they read the kit's `.spiceinit`.
+
+## Python packages
+
+`requirements.txt` pins every Python package that the project imports, with their dependencies, at the versions we build with. The packages named in the statement of work (PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2) are all served from PyPI, so none was replaced.
+
+## Design review
+
+The review of the plan and its second round are kept in `doc/design_review.rst`, with the fix for each failing case and the test or run that covers it.

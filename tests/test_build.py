@@ -1,0 +1,81 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(tmp_path, *args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "ucslices", *args], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def no_views(tmp_path):
+    lef = tmp_path / "build" / "lef"
+    return not lef.exists() or not any(lef.iterdir())
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = run(tmp_path, "build", "ucml_nand9")
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0
+    assert "ucml_nand9" in result.stderr
+    assert no_views(tmp_path)
+
+
+def test_other_kit_fails(tmp_path):
+    result = run(tmp_path, "--kit", "nokit", "build", "ucml_buf")
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0
+    assert "nokit" in result.stderr
+    assert no_views(tmp_path)
+
+
+def test_garbled_template_fails(tmp_path):
+    garbled = tmp_path / "template.toml"
+    garbled.write_text((ROOT / "ucslices" / "template.toml").read_text().replace("[rails]", "[rails"))
+    result = run(tmp_path, "--template", str(garbled), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0
+    assert "not valid TOML" in result.stderr
+    assert no_views(tmp_path)
+
+
+def test_missing_template_fails(tmp_path):
+    result = run(tmp_path, "--template", str(tmp_path / "absent.toml"), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert no_views(tmp_path)
+
+
+def test_template_missing_key_fails(tmp_path):
+    broken = tmp_path / "template.toml"
+    text = (ROOT / "ucslices" / "template.toml").read_text()
+    broken.write_text(text.replace("vbn = 2\n", ""))
+    result = run(tmp_path, "--template", str(broken), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert "missing key" in result.stderr
+    assert no_views(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    result = run(folder, "build", "ucml_buf")
+    assert result.returncode == 0, result.stderr
+    return folder / "build"
+
+
+def test_build_writes_only_under_build(built):
+    names = sorted(p.relative_to(built.parent).as_posix() for p in built.parent.rglob("*") if p.is_file())
+    assert names == ["build/gds/ucml_buf.gds", "build/lef/ucml_buf.lef"]
+
+
+def test_build_is_repeatable(built, tmp_path):
+    again = run(tmp_path, "build", "ucml_buf")
+    assert again.returncode == 0, again.stderr
+    assert (tmp_path / "build/lef/ucml_buf.lef").read_text() == (built / "lef/ucml_buf.lef").read_text()

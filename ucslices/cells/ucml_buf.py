@@ -17,13 +17,13 @@ LEF_PORTS = {
 
 # finger widths and lengths; totals match cells/ucml_buf.cdl
 PAIR_W, PAIR_L = 1.0, 0.13
-TAIL_W, TAIL_L = 1.0, 0.50
+TAIL_W, TAIL_L = 1.0, 0.25
 LOAD_W, LOAD_L = 0.5, 0.13
 
 # device rows, as centres of the active strips
 NMOS_Y = 1.30
 PMOS_Y = 3.05
-STRING_X = 0.48
+STRING_X = 0.40
 
 # poly bars over the NMOS row and under the PMOS row, with their contacts
 NMOS_BAR = (1.93, 2.06)

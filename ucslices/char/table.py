@@ -1,0 +1,76 @@
+"""The CML table: one row per MCML cell and corner, written by the char command."""
+
+import csv
+from pathlib import Path
+
+from ..errors import UcslicesError
+from .measure import number
+
+# column, unit and decimals kept in the file
+FIGURES = [
+    ("swing_v", "V", 4),
+    ("tail_ua", "uA", 2),
+    ("load_ff", "fF", 2),
+    ("self_ff", "fF", 2),
+    ("delay_rise_ps", "ps", 1),
+    ("delay_fall_ps", "ps", 1),
+    ("rate_gbps", "Gb/s", 2),
+    ("vdd_v", "V", 2),
+    ("temp_c", "C", 0),
+]
+
+COLUMNS = ["cell", "corner", "netlist"] + [name for name, _, _ in FIGURES]
+
+
+def write(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in rows:
+            cells = [row["cell"], row["corner"], row["netlist"]]
+            cells += [f"{row[name]:.{decimals}f}" for name, _, decimals in FIGURES]
+            writer.writerow(cells)
+    return path
+
+
+def read(path):
+    """Rows of a CML table by cell name, with every figure a float."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UcslicesError(f"{path}: cannot read CML table ({error.strerror})") from None
+
+    reader = csv.DictReader(text.splitlines())
+    header = reader.fieldnames or []
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise UcslicesError(f"{path}: column {missing[0]} is missing")
+
+    rows = {}
+    for line, record in enumerate(reader, start=2):
+        if None in record or None in record.values():
+            raise UcslicesError(f"{path}:{line}: the row does not have {len(header)} fields")
+        cell = record["cell"].strip()
+        if not cell:
+            raise UcslicesError(f"{path}:{line}: no cell name")
+        if cell in rows:
+            raise UcslicesError(f"{path}:{line}: {cell} appears twice")
+        row = {"cell": cell, "corner": record["corner"].strip(), "netlist": record["netlist"].strip()}
+        for name, _, _ in FIGURES:
+            try:
+                row[name] = number(name, record[name].strip())
+            except UcslicesError as error:
+                raise UcslicesError(f"{path}:{line}: {error}") from None
+        rows[cell] = row
+    if not rows:
+        raise UcslicesError(f"{path}: no rows")
+    return rows
+
+
+def slower_edge(row):
+    """The larger of the rise and fall delays, in ps, with the edge's name."""
+    rise, fall = row["delay_rise_ps"], row["delay_fall_ps"]
+    return ("rise", rise) if rise >= fall else ("fall", fall)

@@ -6,7 +6,7 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 
 | Cell | Function | State |
 |---|---|---|
-| ucml_buf | Z = A | being built |
+| ucml_buf | Z = A | built: drc, lvs, pex, lef, logic and swing pass in `signoff run` |
 | ucml_xor2 | Z = A ^ B, B at CMOS level | pending |
 | ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
 | ucml_mux2 | Z = S ? D1 : D0 | pending |
@@ -53,9 +53,10 @@ Every command writes only under `build/`.
 | Command | Writes |
 |---|---|
 | `python -m ucslices build CELL` | build/gds/CELL.gds, build/lef/CELL.lef |
-| `python -m ucslices slice --lanes N` | tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
-| `python -m ucslices char --corner C` | build/lib/ucslices_C.lib for the CMOS cells, build/char/mcml_C.csv for the MCML cells, from one ngspice session on the netlists that `signoff extract` wrote |
-| `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | build/ssn/ rows of peak-to-peak supply and output noise |
+| `python -m ucslices char --corner C` | build/char/mcml_C.csv for the MCML cells, from one ngspice session on the netlists that `signoff extract` wrote (Liberty for the CMOS cells comes with them) |
+| `python -m ucslices verilog` | build/verilog/CELL.v, with specify delays from the char tables |
+| `python -m ucslices slice --lanes N` | not written yet: tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
+| `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | not written yet: build/ssn/ rows of peak-to-peak supply and output noise |
 | `make check` | builds everything and runs `signoff run signoff/ucslices.toml` (typ and slow) |
 | `make corners` | the same for fast, sf and fs |
 | `make views` | copies build/ views into the committed folders |

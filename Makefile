@@ -8,7 +8,7 @@ CONFIG = signoff/ucslices.toml
 EXTRA = signoff/ucslices-corners.toml
 TIMES = build/times.txt
 
-.PHONY: all build extract char verilog signoff check corners views test clean
+.PHONY: all build extract char hand verilog signoff check corners views test clean
 .PHONY: $(CELLS:%=build-%) $(CORNERS:%=char-%)
 
 all: check
@@ -28,6 +28,10 @@ char: $(CORNERS:%=char-%)
 $(CORNERS:%=char-%): export OMP_NUM_THREADS = 1
 $(CORNERS:%=char-%): char-%:
 	$(PYTHON) -m ucslices char --corner $*
+
+# extracted char table at typ against Ibias R and 0.69 R C_L
+hand:
+	$(PYTHON) -m ucslices hand --corner typ
 
 verilog:
 	$(PYTHON) -m ucslices verilog
@@ -49,6 +53,7 @@ check:
 	$(call stage,build)
 	$(call stage,extract)
 	$(call stage,char)
+	$(call stage,hand)
 	$(call stage,verilog)
 	$(call stage,signoff)
 

@@ -29,10 +29,11 @@ First review
      - high
      - Vsw = Ibias R, because a switched branch carries the whole tail. The
        design point is 120 uA, 2.5 kOhm and 0.30 V.
-     - The ucml_buf_swing spec row at typ and slow. The hand-calculated swing
-       point of ``tests/test_char.py``. The sizing report ``doc/sizing.md``,
-       which sets both equations beside the extracted swing at typ and slow,
-       comes with the reports of step 4 and is pending.
+     - The ucml_buf_swing spec row at typ and slow. ``make hand`` in CI,
+       which sets the extracted char table's swing and delay at typ beside
+       Ibias R and 0.69 R C_L and fails past 30%, with its tests in
+       ``tests/test_hand.py``. ``doc/sizing.md`` shows both equations beside
+       the extracted swing at typ and slow.
    * - DR-2
      - An 8 fF load is less than one gate of the next stage. ucml_buf drives
        three gates per side, about 18 fF, so a 20 ps edge cannot be had and
@@ -141,9 +142,10 @@ Second review of the plan
      - The loads are sized to stay in triode at full swing, with VBP driven
        close to VSS. ucml_buf's loads need VBP at 0.10 V at the slow corner
        in the schematic run. The OTA's output stage comes with ucml_bias.
-     - The swing_offset_v figure of ``benches/ucml_buf.sp``, a copy of the
-       cell on a tail 5% above the replica's. It is recorded in every run,
-       and no row gates it yet.
+     - Our own spec row ucml_buf_swing_offset (0.25 V to 0.40 V at typ and
+       slow), on the swing_offset_v figure of ``benches/ucml_buf.sp``, a copy
+       of the cell on a tail 5% above the replica's. The OTA output stage is
+       pending with ucml_bias.
    * - R2-3
      - ls_up sinks its contention current through input A, but every bench
        drives A from an ideal source. A real driver's output can rise under

@@ -19,6 +19,9 @@ def main(argv=None):
 
     commands.add_parser("verilog", help="Verilog models from the characterisation tables")
 
+    hand = commands.add_parser("hand", help="char table beside the hand sizing figures")
+    hand.add_argument("--corner", required=True, choices=["typ", "slow"])
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
@@ -34,6 +37,11 @@ def main(argv=None):
         elif args.command == "verilog":
             from .char.verilog import write_all
             write_all()
+        elif args.command == "hand":
+            from .char import hand, table
+            rows = table.read(f"build/char/mcml_{args.corner}.csv")
+            for row in rows.values():
+                print("\n".join(hand.compare(row)))
     except UcslicesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

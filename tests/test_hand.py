@@ -19,7 +19,7 @@ def test_hand_figures():
 
 def test_match_passes():
     report = hand.compare(ROW)
-    assert "delay_rise_ps = 69" in report[1]
+    assert "delay_rise_ps = 69" in report[3]
 
 
 @pytest.mark.parametrize("swing", [0.25 * 1.31, 0.25 * 0.69])
@@ -54,3 +54,24 @@ def test_missing_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert main(["hand", "--corner", "typ"]) != 0
     assert "mcml_typ.csv" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["tail_ua", "load_ff", "rate_gbps"])
+@pytest.mark.parametrize("factor, fails", [(1.31, True), (0.69, True), (1.29, False), (0.71, False)])
+def test_other_figures_at_the_limit(name, factor, fails):
+    hand_value = hand.figures(ROW)[name]
+    row = dict(ROW, **{name: hand_value * factor})
+    if fails:
+        with pytest.raises(UcslicesError, match=name):
+            hand.compare(row)
+    else:
+        # the swing and delay move with the current and load, so only this figure is judged here
+        try:
+            hand.compare(row)
+        except UcslicesError as error:
+            assert name not in str(error)
+
+
+def test_load_by_hand():
+    # 15.4 fF/um2 over three 0.52 um2 gates, and the wire
+    assert hand.figures(ROW)["load_ff"] == pytest.approx(3 * 15.41 * 0.52 + 2.0, rel=0.01)

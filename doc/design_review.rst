@@ -124,47 +124,58 @@ Second review of the plan
      - Fix
      - Covered by
    * - R2-1
-     - ls_up's default devices are always on. With the output high, the weak
-       pull-down (gate at VDDH) conducts against the cross-coupled PMOS and
-       draws about 10 uA from VDDH, so the specification's 100 nA static
-       limit cannot be met.
+     - ls_up's default devices are always on. With A = 1 the weak
+       pull-down (gate at VDDH) conducts through the on latch PMOS and the
+       weak pull-up fights the input pull-down: 13.4 uA from VDDH at typ
+       (case1_static.sp), 134 times the specification's 100 nA. The devices
+       are already at the edge of the hv models' range.
      - high
-     - To come: the default devices are turned off while VDD is present, for
-       example by a VDD detector in the VDDH domain. The limits stay as they
-       are.
-     - The ls_up_static and ls_up_off rows, once ls_up is built. Pending.
+     - ls_up: the default devices are off while VDD is present and on once
+       it is gone, and the VDD sensing counts toward ls_up_static. The
+       limits stay as they are.
+     - The ls_up_static and ls_up_off rows once ls_up is built. Pending.
    * - R2-2
-     - The replica OTA cannot pull VBP far down, so loads sized for its
-       output range sit in saturation at full swing. They then act as current
-       sources, and a tail 5% off the replica's swells the swing to about
-       0.5 V.
+     - As stated the case did not hold: loads sized for 2.5 kOhm at ss with
+       VBP at 0.30 V swing 0.31 V to 0.34 V with a 5% tail offset
+       (case2_swing.sp). The run showed the real hazard: if the replica
+       amplifier cannot take VBP below 0.30 V, ucml_buf swings 0.70 V at
+       the slow corner, where its loop wants VBP at 0.105 V.
      - high
-     - The loads are sized to stay in triode at full swing, with VBP driven
-       close to VSS. ucml_buf's loads need VBP at 0.10 V at the slow corner
-       in the schematic run. The OTA's output stage comes with ucml_bias.
+     - ucml_buf's loads stay in triode at full swing with VBP near VSS.
+       ucml_bias: the VBP amplifier reaches 0.10 V at ss and 125 C.
      - Our own spec row ucml_buf_swing_offset (0.25 V to 0.40 V at typ and
-       slow), on the swing_offset_v figure of ``benches/ucml_buf.sp``, a copy
-       of the cell on a tail 5% above the replica's. The OTA output stage is
-       pending with ucml_bias.
+       slow) on a copy of the cell whose tail is 5% above the replica's.
+       The amplifier's range comes with ucml_bias and is pending.
    * - R2-3
-     - ls_up sinks its contention current through input A, but every bench
-       drives A from an ideal source. A real driver's output can rise under
-       that current and slow or stop the switch.
+     - ls_up sinks its contention current through input A, and every bench
+       drove A from an ideal source. At ss and 125 C a 3.2 kOhm driver lets
+       A rise 0.10 V, and the study cell's edge goes from 1.40 ns to 2.40 ns,
+       past the 2 ns limit. Wider pull-downs do not help (case3_driver.sp).
      - medium
-     - ls_up_weak drives A from the extracted ls_dn through the routed wire
-       resistance, and the datasheet states the weakest driver allowed.
+     - ls_up_contention drives A from ls_dn's output inverter on both
+       edges, and ls_dn's output pull-down is sized together with ls_up's
+       complement pull-down. The datasheet states the weakest driver.
      - ls_up_contention on that bench. Pending with ls_up and ls_dn.
    * - R2-4
-     - The contention bench misses low VDD at -40 C, where the input devices
-       are weakest against the cross-coupled pair.
+     - The contention bench missed low VDD at -40 C. The hv NMOS threshold
+       rises 0.086 V from 125 C to -40 C, and the smallest pull-down that
+       still switches grows by 36% to 89% for mos_ss and mos_sf
+       (case4_cold.sp).
      - medium
-     - ls_up_weak also runs at -40 C with VDD 1.08 V and VDDH 3.6 V, for ss
-       and for the sf-type corners, against the same 2 ns limit.
+     - ls_up_contention also runs at -40 C with VDD 1.08 V and VDDH 3.6 V,
+       for mos_ss and mos_sf, against the same 2 ns limit.
      - ls_up_contention at those points. Pending with ls_up.
    * - R2-5
-     - The ENECHO bench starts with VDD at 0 V and never removes VDD while the
-       latch holds a 1, which is how a lane loses its supply in use.
+     - The ENECHO bench never removed VDD while the latch held a 1. A study
+       cell without its weak pull-up passes the ramp bench from both states
+       but holds X at 3.22 V 1 us after VDD and A are lost
+       (case5_vdd_loss.sp).
      - high
-     - A from-high run starts with VDDH up, VDD on and A = 1, ramps VDD and A
-       to 0 with ISO released, and applies the 0.33 V limit 1 us later.
+     - The ENECHO bench also starts with VDDH up, VDD on and A = 1, ramps
+       VDD and A to 0 with ISO released, and applies the 0.33 V limit
+       1 us later.
      - ls_up_off_from_high on that run. Pending with ls_up.
+
+The study decks are in ``tests/cases/review2/`` and ``doc/review2.md``
+gives every figure with the deck and corner that made it. They run on a
+schematic ls_up drawn as the plan describes it, not on the cell to come.

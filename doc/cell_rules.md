@@ -1,0 +1,12 @@
+# Rules for the cells still to come
+
+These cells are not drawn yet. Each carries rules that the reviews of the plan added to what the plan says of it, and each rule's row in the review table (`doc/design_review.rst`) names the case behind it. The cells and the rows that will judge them stay in `signoff/pending` until they are built.
+
+| Cell | Rule | From |
+|---|---|---|
+| ls_up | The weak default pull-down and pull-up are off while VDD is present and on once it is gone. The circuit that senses VDD lives in the VDDH domain, and its current counts toward ls_up_static (100 nA). | R2-1 |
+| ls_up | The contention bench (ls_up_weak) drives A from ls_dn's output inverter through the routed wire, on both edges, and runs at 125 C and -40 C with VDD 1.08 V and VDDH 3.6 V for mos_ss and mos_sf, against the same 2 ns limit. The datasheet states the weakest driver allowed on A. | R2-3, R2-4 |
+| ls_up | The ENECHO bench also starts from X = 1 with VDDH up, VDD on and A = 1, ramps VDD and A to 0 with ISO released, and X must be below 0.33 V 1 us later. | R2-5 |
+| ls_dn | Its output pull-down is sized together with ls_up's complement pull-down, since ls_up sinks its contention current through it. | R2-3 |
+| ucml_bias | The VBP amplifier reaches 0.10 V at ss and 125 C, where ucml_buf's loads need it to stay in triode at full swing. An NMOS-input OTA alone stops near 0.30 V, where ucml_buf would swing 0.70 V at the slow corner. | R2-2 |
+| ucml_bias | A plain 50 uA mirror gives 110 uA (typ) and 102 uA (slow) of tail current in the ideal fixture of `benches/ucml_buf.sp`, because its diode sits at a higher drain voltage than the tails. The ucml_bias_tail row asks for 108 uA to 132 uA, so the mirror needs its reference at the tails' drain voltage. | fixture runs of `python -m ucslices char` |

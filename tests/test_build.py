@@ -79,3 +79,22 @@ def test_build_is_repeatable(built, tmp_path):
     again = run(tmp_path, "build", "ucml_buf")
     assert again.returncode == 0, again.stderr
     assert (tmp_path / "build/lef/ucml_buf.lef").read_text() == (built / "lef/ucml_buf.lef").read_text()
+
+
+def test_nwell_edge_too_low_for_the_nmos_row_fails(tmp_path):
+    moved = tmp_path / "template.toml"
+    text = (ROOT / "ucslices" / "template.toml").read_text()
+    moved.write_text(text.replace("nwell_edge = 2.20", "nwell_edge = 2.10"))
+    result = run(tmp_path, "--template", str(moved), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert "too close to the NWell edge" in result.stderr
+    assert no_views(tmp_path)
+
+
+def test_nwell_edge_too_high_for_the_pmos_row_fails(tmp_path):
+    moved = tmp_path / "template.toml"
+    text = (ROOT / "ucslices" / "template.toml").read_text()
+    moved.write_text(text.replace("nwell_edge = 2.20", "nwell_edge = 2.50"))
+    result = run(tmp_path, "--template", str(moved), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert "PMOS row bottom" in result.stderr

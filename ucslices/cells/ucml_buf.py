@@ -57,6 +57,7 @@ def draw(template):
     nmos_top = NMOS_Y + PAIR_W / 2
     pmos_bottom = PMOS_Y - LOAD_W / 2
     pmos_top = PMOS_Y + LOAD_W / 2
+    frame.check_rows(drawing.canvas, nmos_top, pmos_bottom)
     rail_stacks = [round(x, 3) for x in (nx[1], nx[3], nx[5], nx[7], nx[9], nx[11])]
     frame.draw(drawing, width, psd_bottom=frame.nwell_edge, psd_top=template.height - 0.18,
                stacks=rail_stacks)

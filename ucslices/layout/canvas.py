@@ -7,6 +7,8 @@ from pdkmaster.design.layout import MOSFETInstSpec
 from c4m.flexcell.canvas import StdCellCanvas
 from c4m.pdk import ihpsg13g2 as pdk
 
+from ..errors import UcslicesError
+
 prims = pdk.tech.primitives
 
 # Cut sizes and the enclosures we draw around them
@@ -18,7 +20,7 @@ TAP_PITCH = 0.36
 def flexcell_canvas(template, tall=False):
     """The flexcell canvas for our row, used for its layers and rules."""
     rails = template["rails"]["width"]
-    wells = template["wells"] if not tall else template["wells"]
+    wells = template["wells"]
     return StdCellCanvas(
         tech=pdk.tech,
         nmos=prims["sg13g2_lv_nmos"], nmos_min_w=0.15,
@@ -126,6 +128,15 @@ class Drawing:
 
 class BlockFrame:
     """Rails, straps, taps, wells and bias tracks of an MCML block."""
+
+    def check_rows(self, canvas, nmos_top, pmos_bottom):
+        """Device rows against the block's NWell edge, by the canvas's well rules."""
+        if nmos_top + canvas._min_active_nwell_space > self.nwell_edge + 1e-6:
+            raise UcslicesError(f"NMOS row top {nmos_top} um is too close to the NWell edge at "
+                                f"{self.nwell_edge} um")
+        if self.nwell_edge + canvas._min_active_nwell_enclosure > pmos_bottom + 1e-6:
+            raise UcslicesError(f"PMOS row bottom {pmos_bottom} um is too close to the NWell edge at "
+                                f"{self.nwell_edge} um")
 
     def __init__(self, template):
         self.template = template

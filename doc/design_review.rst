@@ -179,3 +179,88 @@ Second review of the plan
 The study decks are in ``tests/cases/review2/`` and ``doc/review2.md``
 gives every figure with the deck and corner that made it. They run on a
 schematic ls_up drawn as the plan describes it, not on the cell to come.
+
+Review of the amended plan
+--------------------------
+
+The plan as amended by the rows above, the template values and ucml_buf as
+built was worked through again by one reviewer who saw only the plan, the
+statement of work and the amendments. The scratch decks stay under
+``build/review3/`` and are not kept, so each case names the figure that its
+run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Five ucml_buf-sized stages, each loaded with three pair gates and
+       2 fF, keep 0.24 V of a 5 Gb/s 1010 swing after one stage and 0.08 V
+       to 0.11 V after five. With a 72 ps stage delay the 10 to 90% edge is
+       about 230 ps, longer than the 200 ps bit. At slow, 0.25 V holds only
+       up to about 2 Gb/s. A narrower pair or twice the current at half R
+       does not change that.
+     - high
+     - None in sizing. The slice_1_swing row asks for the swing at
+       5 Gb/s, which the statement of work gives as context only. The lane
+       reports its swing at 2, 2.5 and 5 Gb/s, and the miss is listed until
+       the row is settled with the customer.
+     - slice_1_swing with a 1010 pattern at 2, 2.5 and 5 Gb/s at typ and
+       slow, once the lane is tiled. Pending.
+   * - R3-2
+     - A 4 um by 0.25 um tail on a 2.4:1 mirror moves 60 to 110 uA per volt
+       of Vds. At slow it gives 102 uA in ucml_buf (Vds 0.38 V) and 96 uA
+       in a two-level gate (Vds 0.30 V), where the swing falls to 0.259 V.
+       A larger ratio lifts slow but puts fast at 135 uA.
+     - high
+     - Tails and the mirror diode as equal fingers at L = 1 um with the
+       same W/L (for example 19.2/1 and 8/1), which holds 113 uA to 128 uA
+       over Vds 0.3 V to 0.6 V at every corner. The area report counts the
+       larger tail.
+     - ucml_bias_tail measured in ucml_buf and ucml_xor2 at every corner,
+       with each tail's current and Vds in ``doc/headroom.md``. Pending with
+       ucml_bias.
+   * - R3-3
+     - A five-transistor NMOS-input OTA with an output stage cannot serve
+       every corner: a strong stage pins VBP near 0 V and leaves 0.08 V to
+       0.12 V of replica drop, a weak one stalls at 0.27 V at slow, and where
+       it settles the loop has -44 degrees of phase margin, because the OTA
+       output is a second high-impedance node.
+     - high
+     - A current-mirror OTA whose only high-impedance node is VBP. It
+       settles at 0.32 V, 0.16 V and 0.50 V (typ, slow, fast) and has 70 to
+       82 degrees of margin with 0.5 pF on VBP, so ucml_tap carries about
+       0.4 pF on VBP, well above the 20 fF of its row.
+     - The ucml_bias AC bench at typ, slow and fast with the extracted lane
+       and tap load, and a DC run at slow that shows VBP at 0.10 V. Pending
+       with ucml_bias and ucml_tap.
+   * - R3-4
+     - The VDD sensing node of ls_up conducts its pull-up current whenever
+       VDD is present. An hv PMOS pull-up gives 26.5 uA (typ) to 42.8 uA
+       (fast) per square, so staying under 90 nA needs 295 to 476 squares
+       of channel inside the VDDH island. That puts ls_up at 54 um2 to 67 um2
+       before its latch is drawn, over the 50 um2 goal.
+     - medium
+     - The sensor is sized in ls_up's design before layout, and one sensor
+       per block is weighed against one per cell. The area goal is the
+       specification's and stays.
+     - ls_up_static at typ, slow and fast on the extracted cell with its
+       sensor, and the ls_up.area_um2 goal. Pending with ls_up.
+   * - R3-5
+     - Each MCML block has one differential pin pair per edge. ucml_mux2
+       takes D0 from ucml_and2 by abutment, so D1 from ucml_buf has no pin
+       to meet, and its route would cross ucml_xor2 and ucml_and2 with no
+       track kept for it.
+     - medium
+     - A differential feed-through on Metal3 in ucml_xor2 and ucml_and2,
+       between the VBN and VBP tracks, and D1 pins on ucml_mux2 at the same
+       height. The template gets the feed-through tracks before those cells
+       are drawn.
+     - LVS of the tiled slice_1 core and the lane benches on it. Pending
+       with the lane slice.
+

@@ -10,3 +10,8 @@ These cells are not drawn yet. Each carries rules that the reviews of the plan a
 | ls_dn | Its output pull-down is sized together with ls_up's complement pull-down, since ls_up sinks its contention current through it. | R2-3 |
 | ucml_bias | The VBP amplifier reaches 0.10 V at ss and 125 C, where ucml_buf's loads need it to stay in triode at full swing. An NMOS-input OTA alone stops near 0.30 V, where ucml_buf would swing 0.70 V at the slow corner. | R2-2 |
 | ucml_bias | A plain 50 uA mirror gives 110 uA (typ) and 102 uA (slow) of tail current in the ideal fixture of `benches/ucml_buf.sp`, because its diode sits at a higher drain voltage than the tails. The ucml_bias_tail row asks for 108 uA to 132 uA, so the mirror needs its reference at the tails' drain voltage. | fixture runs of `python -m ucslices char` |
+| ucml_bias | Tails and the mirror diode are equal fingers at L = 1 um with the same W/L, so the tail holds 108 uA to 132 uA over its Vds range at every corner. The VBP amplifier is a current-mirror OTA whose only high-impedance node is VBP. | R3-2, R3-3 |
+| ucml_tap | About 0.4 pF on VBP, which gives the replica loop 70 degrees of margin or more. | R3-3 |
+| ls_up | The VDD sensor is sized before layout, with its static current inside ls_up_static and its area inside the 50 um2 goal, or shared by the block. | R3-4 |
+| ucml_xor2, ucml_and2 | A differential feed-through on Metal3 between the VBN and VBP tracks carries ucml_buf's output to ucml_mux2's D1 pins. | R3-5 |
+| slice_1 | The lane reports its swing for a 1010 pattern at 2, 2.5 and 5 Gb/s at typ and slow. | R3-1 |

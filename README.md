@@ -89,4 +89,4 @@ The same machine provides the other tools that the flow and `signoff` use: ngspi
 
 ## Design review
 
-The review of the plan and its second round are kept in `doc/design_review.rst`, with the fix for each failing case and the test or run that covers it.
+The reviews of the plan are kept in `doc/design_review.rst`, with the fix for each failing case and the test or run that covers it. `doc/review2.md` gives the study runs of the second review, and `doc/cell_rules.md` collects the rules that the reviews added for the cells still to come.

@@ -14,6 +14,17 @@ def run(tmp_path, *args):
                           capture_output=True, text=True, timeout=600)
 
 
+def build_with_template(tmp_path, old, new):
+    """Build ucml_buf with one edit to the template; it must fail and leave no LEF."""
+    edited = tmp_path / "template.toml"
+    edited.write_text((ROOT / "ucslices" / "template.toml").read_text().replace(old, new))
+    result = run(tmp_path, "--template", str(edited), "build", "ucml_buf")
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0
+    assert no_views(tmp_path)
+    return result.stderr
+
+
 def no_views(tmp_path):
     lef = tmp_path / "build" / "lef"
     return not lef.exists() or not any(lef.iterdir())
@@ -36,13 +47,7 @@ def test_other_kit_fails(tmp_path):
 
 
 def test_garbled_template_fails(tmp_path):
-    garbled = tmp_path / "template.toml"
-    garbled.write_text((ROOT / "ucslices" / "template.toml").read_text().replace("[rails]", "[rails"))
-    result = run(tmp_path, "--template", str(garbled), "build", "ucml_buf")
-    assert result.returncode != 0
-    assert result.stderr.strip().count("\n") == 0
-    assert "not valid TOML" in result.stderr
-    assert no_views(tmp_path)
+    assert "not valid TOML" in build_with_template(tmp_path, "[rails]", "[rails")
 
 
 def test_missing_template_fails(tmp_path):
@@ -53,13 +58,7 @@ def test_missing_template_fails(tmp_path):
 
 
 def test_template_missing_key_fails(tmp_path):
-    broken = tmp_path / "template.toml"
-    text = (ROOT / "ucslices" / "template.toml").read_text()
-    broken.write_text(text.replace("vbn = 2\n", ""))
-    result = run(tmp_path, "--template", str(broken), "build", "ucml_buf")
-    assert result.returncode != 0
-    assert "missing key" in result.stderr
-    assert no_views(tmp_path)
+    assert "missing key" in build_with_template(tmp_path, "vbn = 2\n", "")
 
 
 @pytest.fixture(scope="module")
@@ -82,19 +81,10 @@ def test_build_is_repeatable(built, tmp_path):
 
 
 def test_nwell_edge_too_low_for_the_nmos_row_fails(tmp_path):
-    moved = tmp_path / "template.toml"
-    text = (ROOT / "ucslices" / "template.toml").read_text()
-    moved.write_text(text.replace("nwell_edge = 2.20", "nwell_edge = 2.10"))
-    result = run(tmp_path, "--template", str(moved), "build", "ucml_buf")
-    assert result.returncode != 0
-    assert "too close to the NWell edge" in result.stderr
-    assert no_views(tmp_path)
+    error = build_with_template(tmp_path, "nwell_edge = 2.20", "nwell_edge = 2.10")
+    assert "NMOS row top" in error
 
 
 def test_nwell_edge_too_high_for_the_pmos_row_fails(tmp_path):
-    moved = tmp_path / "template.toml"
-    text = (ROOT / "ucslices" / "template.toml").read_text()
-    moved.write_text(text.replace("nwell_edge = 2.20", "nwell_edge = 2.50"))
-    result = run(tmp_path, "--template", str(moved), "build", "ucml_buf")
-    assert result.returncode != 0
-    assert "PMOS row bottom" in result.stderr
+    error = build_with_template(tmp_path, "nwell_edge = 2.20", "nwell_edge = 2.50")
+    assert "PMOS row bottom" in error

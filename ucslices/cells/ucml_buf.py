@@ -1,5 +1,6 @@
 """ucml_buf: MCML buffer, Z = A, ZN = !A."""
 
+from ..errors import UcslicesError
 from ..layout.canvas import BlockFrame, Drawing
 
 PORTS = ["A", "AN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"]
@@ -15,9 +16,9 @@ LEF_PORTS = {
     "VSS": ("INOUT", "GROUND"),
 }
 
-# finger widths and lengths; totals match cells/ucml_buf.cdl
-PAIR_W, PAIR_L = 1.0, 0.13
-TAIL_W, TAIL_L = 1.0, 0.25
+# finger widths and lengths; totals match cells/ucml_buf.cdl. The pair and
+# the tail share one NMOS string, so their fingers have one width.
+NMOS_W, PAIR_L, TAIL_L = 1.0, 0.13, 0.25
 LOAD_W, LOAD_L = 0.5, 0.13
 
 # device rows, as centres of the active strips
@@ -42,7 +43,7 @@ def draw(template):
     diffusions = "T ZN T ZN T VSS T VSS T Z T Z T".split()
     gates = ["A"] * 4 + ["VBN"] * 4 + ["AN"] * 4
     lengths = [PAIR_L] * 4 + [TAIL_L] * 4 + [PAIR_L] * 4
-    nx = drawing.mos_string("sg13g2_lv_nmos", diffusions, gates, lengths, PAIR_W,
+    nx = drawing.mos_string("sg13g2_lv_nmos", diffusions, gates, lengths, NMOS_W,
                             STRING_X, NMOS_Y)
 
     # loads right above each half of the pair, so drains line up with the NMOS drains
@@ -50,11 +51,13 @@ def draw(template):
                                  [LOAD_L] * 4, LOAD_W, nx[0], PMOS_Y)
     px_right = drawing.mos_string("sg13g2_lv_pmos", "VDD Z VDD Z VDD".split(), ["VBP"] * 4,
                                   [LOAD_L] * 4, LOAD_W, nx[8], PMOS_Y)
-    assert px_left == nx[0:5] and px_right == nx[8:13], "load columns off the pair's"
+    if px_left != nx[0:5] or px_right != nx[8:13]:
+        raise UcslicesError("ucml_buf: load drains do not line up with the pair's")
 
-    width = template.snap_width(nx[-1] + 0.15 + STRING_X - 0.15)
-    nmos_bottom = NMOS_Y - PAIR_W / 2
-    nmos_top = NMOS_Y + PAIR_W / 2
+    # the same margin on the right as on the left
+    width = template.snap_width(nx[-1] + STRING_X)
+    nmos_bottom = NMOS_Y - NMOS_W / 2
+    nmos_top = NMOS_Y + NMOS_W / 2
     pmos_bottom = PMOS_Y - LOAD_W / 2
     pmos_top = PMOS_Y + LOAD_W / 2
     frame.check_rows(drawing.canvas, nmos_top, pmos_bottom)

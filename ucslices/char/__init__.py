@@ -6,13 +6,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .. import KIT
 from ..errors import UcslicesError
 from . import measure, table
 from .corners import corner as find_corner
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "char_mcml.sp"
-KIT = "ihp-sg13g2"
 
 CELL = "ucml_buf"
 

@@ -5,8 +5,7 @@ from pdkmaster.io.klayout import export2db
 
 from c4m.pdk import ihpsg13g2 as pdk
 
-# prBoundary as the kit's own cells draw it
-BOUNDARY = (189, 4)
+from .lef import BOUNDARY
 
 
 def write(drawing, width, height, path):

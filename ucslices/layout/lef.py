@@ -4,6 +4,7 @@ import klayout.db as kdb
 
 from ..errors import UcslicesError
 
+# prBoundary as the kit's own cells draw it
 BOUNDARY = (189, 4)
 
 # drawn, pin and label datatypes of the routing layers

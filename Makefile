@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
-CELLS = ucml_buf ucml_dly ucml_xor2 iso_lo ls_up
+CELLS = ucml_buf ucml_buf2 ucml_dly ucml_xor2 iso_lo ls_up
 CORNERS = typ slow
 # the cells that char and verilog know, of those that are built
 CHARACTERISED = $(filter $(shell $(PYTHON) -m ucslices known),$(CELLS))

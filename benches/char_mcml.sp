@@ -7,8 +7,7 @@ MCML characterisation of @CELL@ at @CORNER@, biased from an ideal replica fixtur
 .param vdd = @VDD@
 .param vsw = @VSW@
 .param iref = 50u
-.param wtail = 4u
-.param ltail = 0.25u
+.param vrep = 0.34
 .param cwire = @WIRE@
 .param tedge = 20p
 .param td = 0.5n
@@ -18,13 +17,14 @@ MCML characterisation of @CELL@ at @CORNER@, biased from an ideal replica fixtur
 
 Vdd VDD 0 {vdd}
 
-* bias fixture, as in benches/ucml_buf.sp
+* bias fixture, as in benches/ucml_buf.sp. The replica drops vrep, the
+* design swing, whatever step the characterisation's ideal sources take.
 Iref VDD VBN {iref}
-XMmirror VBN VBN 0 0 sg13_lv_nmos w={wtail*50/120} l={ltail}
+XMmirror VBN VBN 0 0 sg13_lv_nmos w=5u l=0.5u ng=5
 XMrload R VBP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4
 XMrpair R VDD RT 0 sg13_lv_nmos w=4u l=0.13u ng=4
-XMrtail RT VBN 0 0 sg13_lv_nmos w={wtail} l={ltail} ng=4
-Bamp VBPA 0 V = max(0, min(v(VDD), 0.6 + 200*(v(R) - (v(VDD) - vsw))))
+XMrtail RT VBN 0 0 sg13_lv_nmos w=12u l=0.5u ng=12
+Bamp VBPA 0 V = max(0, min(v(VDD), 0.6 + 200*(v(R) - (v(VDD) - vrep))))
 
 * The amplifier gets a 100 ns output pole. Without it the loads' gate-drain
 * capacitance closes a loop with no delay, which oscillates.

@@ -4,7 +4,7 @@ ucml_xor2 swing, tail current, delays and headroom, biased from an ideal replica
 * VBP until a replica half circuit carrying the whole tail drops vsw from VDD.
 * The replica's devices are those of ucml_buf at the same design point.
 
-.param vsw = 0.33
+.param vsw = 0.34
 .param iref = 50u
 .param cwire = 2f
 .param tedge = 20p

@@ -6,6 +6,14 @@ from ucslices.char import hand, schematic
 from ucslices.errors import UcslicesError
 from ucslices.__main__ import main
 
+# The figures below are worked for a 0.30 V design swing, whatever the cells'
+# own design point is.
+@pytest.fixture(autouse=True)
+def design_swing(monkeypatch):
+    from ucslices.char import mcml
+    monkeypatch.setattr(mcml, "SWING_V", 0.30)
+
+
 # 50 uA times 2.4 gives 120 uA, so R = 0.30 V / 120 uA = 2.5 kOhm
 DESIGN = hand.Design(
     cell="ucml_buf", pair_w_um=4.0, pair_l_um=0.13, pair_fingers=4, tail_w_um=4.0, tail_l_um=0.25,

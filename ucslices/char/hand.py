@@ -91,13 +91,15 @@ def eye_rate_gbps(delay_ps, stages=eye.STAGES):
     return 1e3 / (math.sqrt(stages) * math.log(4) * tau_ps)
 
 
-def triode_edges(capacitance_f, current_a, beta_a_v2, swing_v=mcml.SWING_V):
+def triode_edges(capacitance_f, current_a, beta_a_v2, swing_v=None):
     """(rise, fall) 20% to 80% times, s, of an output with a square-law triode load.
 
     The load carries current_a at a drop of swing_v, as the replica loop sets it. A
     falling output takes the whole tail, a rising one none of it, so the fall ends
     on the load's incremental resistance at full drop, which is higher than R.
     """
+    if swing_v is None:
+        swing_v = mcml.SWING_V
     overdrive = current_a / (beta_a_v2 * swing_v) + swing_v / 2
     ratio = overdrive / swing_v
     if ratio <= 1:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..errors import UcslicesError
 
 # CML swing of the design and step of the ideal sources
-SWING_V = 0.3
+SWING_V = 0.34
 
 
 # the ports of a buffer, as every characterisation deck instantiates a cell
@@ -50,10 +50,9 @@ class Mcml:
         ])
 
 
-# ucml_xor2 with B = 0 (Z = A) and ucml_dly at its fast setting run as buffers,
-# but stay out of CELLS for now: ucml_xor2's own-capacitance run reads -10.5 fF
-# at typ, and the chain's steering probe reads a buffer's tail node, which
-# ucml_dly does not have (signoff/pending).
+# ucml_xor2 runs with B = 0, so Z = A. ucml_dly at its fast setting runs as a
+# buffer too, but stays out of CELLS: the chain's steering probe reads a
+# buffer's tail node, which ucml_dly does not have (signoff/pending).
 DLY = Mcml("ucml_dly", function="delay",
            ports=("A", "AN", "FAST", "FASTN", "SLOW", "SLOWN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"),
            held=(("FAST", "VDD"), ("FASTN", "VSS"), ("SLOW", "VSS"), ("SLOWN", "VDD")))
@@ -63,6 +62,8 @@ XOR2 = Mcml("ucml_xor2", function="xor",
 
 CELLS = {cell.name: cell for cell in (
     Mcml("ucml_buf"),
+    Mcml("ucml_buf2"),
+    XOR2,
 )}
 
 

@@ -34,6 +34,7 @@ export OMP_NUM_THREADS=1
     && signoff extract signoff/ucslices.toml ucml_buf ucml_buf2)
 "$python" "$study" --decks lane,nodes --drawn "$root/build/extracted" --label drawn v34 v34_drive2
 "$python" "$study" --decks fo3 --drawn "$root/build/extracted" --label drawn v34
+"$python" "$study" --decks lane --drawn "$root/build/extracted" --bare --label drawn_bare v34 v34_drive2
 
 # the old ucml_buf, built and extracted from its own commit
 tree=$root/build/speed/old_tree
@@ -42,3 +43,4 @@ mkdir -p "$tree"
 git -C "$root" archive "$old" | tar -x -C "$tree"
 (cd "$tree" && "$python" -m ucslices build ucml_buf && signoff extract signoff/ucslices.toml ucml_buf)
 "$python" "$study" --decks lane,fo3 --drawn "$tree/build/extracted" --label drawn_old old
+"$python" "$study" --decks lane --drawn "$tree/build/extracted" --bare --label drawn_old_bare old

@@ -163,17 +163,22 @@ def corner_deck(section, temp, vdd):
 
 
 def drawn_buffers(netlists):
-    """buf.inc that wraps the extracted ucml_buf, and ucml_buf2 where it was extracted.
-    k copies of the cell in parallel stand for a gate of k times the drive."""
-    lines = []
-    for cell, name in (("ucml_buf", "buf"), ("ucml_buf2", "buf2")):
-        path = Path(netlists) / f"{cell}.spice"
-        if not path.is_file():
-            if cell == "ucml_buf":
-                raise UcslicesError(f"{path} is missing; run signoff extract signoff/ucslices.toml {cell}")
-            continue
-        lines += [f".include {path.resolve()}", f".subckt {name} A AN Z ZN VBN VBP VDD VSS k=1",
-                  f"Xcell A AN Z ZN VBN VBP VDD VSS {cell} m={{k}}", ".ends"]
+    """buf.inc that wraps the extracted ucml_buf and ucml_buf2. k copies of a cell in
+    parallel stand for a gate of k times its drive, and so does a pair of
+    ucml_buf where no ucml_buf2 was extracted."""
+    folder = Path(netlists)
+    first = folder / "ucml_buf.spice"
+    if not first.is_file():
+        raise UcslicesError(f"{first} is missing; run signoff extract signoff/ucslices.toml ucml_buf")
+    second = folder / "ucml_buf2.spice"
+    lines = [f".include {first.resolve()}", ".subckt buf A AN Z ZN VBN VBP VDD VSS k=1",
+             "Xcell A AN Z ZN VBN VBP VDD VSS ucml_buf m={k}", ".ends"]
+    if second.is_file():
+        lines += [f".include {second.resolve()}", ".subckt buf2 A AN Z ZN VBN VBP VDD VSS",
+                  "Xcell A AN Z ZN VBN VBP VDD VSS ucml_buf2", ".ends"]
+    else:
+        lines += [".subckt buf2 A AN Z ZN VBN VBP VDD VSS",
+                  "Xcell A AN Z ZN VBN VBP VDD VSS ucml_buf m=2", ".ends"]
     return "\n".join(lines) + "\n"
 
 
@@ -369,6 +374,8 @@ def main(argv=None):
     parser.add_argument("--corners", default="typ,slow", help="comma list for nodes, lane and fo3")
     parser.add_argument("--rates", default=None, help="comma list of Gb/s (default: the study's grid)")
     parser.add_argument("--drawn", default=None, help="folder of the extracted ucml_buf and ucml_buf2")
+    parser.add_argument("--bare", action="store_true",
+                        help="with --drawn, leave the stand-in gates without the drawn cell's pin wiring")
     parser.add_argument("--label", default="schematic", help="name of the scratch folder and results file")
     args = parser.parse_args(argv)
 
@@ -393,12 +400,15 @@ def main(argv=None):
 
         buffers = (HERE / "buf.inc").read_text()
         extras = {}
+        if args.bare and not args.drawn:
+            raise UcslicesError("--bare needs --drawn")
         if args.drawn:
             buffers = drawn_buffers(args.drawn)
             caps = pin_capacitance(Path(args.drawn) / "ucml_buf.spice", ["A", "AN", "Z", "ZN"])
-            extras = {"cpin": (caps["A"] + caps["AN"]) / 2, "cpout": (caps["Z"] + caps["ZN"]) / 2}
-            print(f"wiring of the drawn ucml_buf: {extras['cpin'] * 1e15:.2f} fF a data input, "
-                  f"{extras['cpout'] * 1e15:.2f} fF an output")
+            print(f"wiring of the drawn ucml_buf: {(caps['A'] + caps['AN']) / 2 * 1e15:.2f} fF a data input, "
+                  f"{(caps['Z'] + caps['ZN']) / 2 * 1e15:.2f} fF an output")
+            if not args.bare:
+                extras = {"cpin": (caps["A"] + caps["AN"]) / 2, "cpout": (caps["Z"] + caps["ZN"]) / 2}
 
         jobs = {}
         with ThreadPoolExecutor(max_workers=JOBS) as pool:

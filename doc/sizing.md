@@ -15,7 +15,7 @@ The swing column is swing_v from `signoff sim signoff/ucslices.toml ucml_buf --c
 
 The thesis sets the current from the slew rate with half the tail in each branch, which gives Vswing = Ibias R/2 at the balanced point (Suppressing Delta-I Noise in MCML Circuits in Mixed Signal Environment, section 3.1.1). A switched branch carries the whole tail, so the output actually moves by Ibias R, and the table shows the thesis's figure to be half of what is simulated. We therefore size with Vsw = Ibias R = 0.30 V at 120 uA and 2.5 kOhm.
 
-The replica loop holds the replica's drop at 0.30 V whatever the tail current is. The fixture's mirror gives 109.6 uA at typ and 101.8 uA at slow instead of 120 uA, because its diode sits at a higher drain voltage than the tails, so the loop moves the loads to about 0.30 V / 109.6 uA = 2.74 kOhm (typ) and 2.95 kOhm (slow). That is why Ibias R with the design R comes out 6% (typ) and 11% (slow) below the simulated swing. The swing itself stays 8 mV (typ) and 14 mV (slow) short of 0.30 V because a 0.30 V input does not steer quite all of the tail.
+The replica loop holds the replica's drop at 0.30 V whatever the tail current is. The fixture's mirror gives 109.6 uA at typ and 101.8 uA at slow instead of 120 uA, mostly because its diode and the tail had different finger shapes (see Tail), so the loop moves the loads to about 0.30 V / 109.6 uA = 2.74 kOhm (typ) and 2.95 kOhm (slow). That is why Ibias R with the design R comes out 6% (typ) and 11% (slow) below the simulated swing. The swing itself stays 8 mV (typ) and 14 mV (slow) short of 0.30 V because a 0.30 V input does not steer quite all of the tail.
 
 The extracted netlist carries no resistance and the DC operating point does not depend on capacitance, so the swing and every operating-point figure below come out the same on the schematic (`signoff sim signoff/ucslices.toml ucml_buf --schematic`). The layout shows up in the delay only.
 
@@ -67,3 +67,5 @@ MN3 is an sg13_lv_nmos with w = 4 um, l = 0.25 um and 4 fingers. Its drain sits 
 | fs | 0.514 | 0.220 | 0.294 |
 
 Run: the same extracted `signoff sim` runs as the load table, with Vdsat read from a copy of the tail at the same terminal voltages. At slow the margin is now more than twice the 0.05 V budget. The pair there takes about 0.70 V of Vgs (1.08 V less the tail's Vds), which is what squeezes the tail.
+
+The old fixture's shortfall came mostly from finger geometry rather than from the diode's drain voltage. With each tail's drain held at the diode's own voltage (`tests/cases/speed/mirror.sp`, run by `tests/cases/speed/run.sh`), the 4 um tail of four 1 um by 0.25 um fingers carried 113.6 uA at typ from the 1.6667 um single-finger diode, while 2.4 copies of the diode's own shape carried 120.0 uA, and the other corners gave 112.4 uA to 115.0 uA against 120.0 uA. The fixture and every tail are now made of one finger, 1 um by 0.5 um: five in the diode, 12 in ucml_buf's tail and 24 in ucml_buf2's, which carry exactly 120 uA and 240 uA at the diode's voltage at every corner. What is left is the tail's own drain voltage, which gives ucml_buf 113.7 uA at slow and 129.5 uA at fast (`doc/speed.md`).

@@ -37,10 +37,13 @@ $(CORNERS:%=char-%): char-%:
 	$(PYTHON) -m ucslices char --corner $* $(CHARACTERISED)
 
 # extracted char table at typ against hand figures from the schematic; the
-# hand model is a buffer's, so the other gates' figures are not compared
+# hand model is a buffer's, so the other gates' figures are not compared.
+# balance reads every extracted MCML cell, whether char knows it or not.
 HAND = ucml_buf
+BALANCED = ucml_buf ucml_buf2 ucml_xor2 ucml_dly
 hand:
 	$(PYTHON) -m ucslices hand --corner typ $(HAND)
+	$(PYTHON) -m ucslices balance $(BALANCED)
 
 verilog:
 	$(PYTHON) -m ucslices verilog $(CHARACTERISED)

@@ -445,3 +445,40 @@ devices with the ideal bias fixture of the change.
      - ``doc/speed.md`` corrected, and its last section states the plan's
        figures as they stand at the new point.
      - ``doc/speed.md`` and ``doc/sizing.md``.
+
+Findings while building
+-----------------------
+
+These came from our own runs rather than from a review of the plan. They are
+kept here with the same columns, since each one changed a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - ucml_buf at the 0.34 V point, as first drawn, ran AN across the tail
+       on Metal3 between the VBN and VBP tracks and ZN over the loads, with
+       A and Z short. AN coupled 1.0 fF into VBN and 1.0 fF into VBP with
+       no partner from A, so every edge kicked VBN by about 3.5 mV in the
+       char deck. The tail current sagged and recovered over about 1 ns,
+       and ZN fell in 336 ps against Z's 189 ps (``make hand`` stopped at
+       +36%). Deleting those two capacitors from the extracted netlist
+       brought both falls together. ucml_xor2 (AN 5.8 fF on VBP, FEED
+       6.0 fF on VBN) and ucml_dly (up to 5.4 fF) are drawn the same way.
+     - high
+     - ucml_buf and ucml_buf2 put both halves of the pair at the left, so
+       the inputs stay short, and take Z and ZN across the tail as a pair
+       on the data tracks' heights, twisted twice so that each spends about
+       half its length beside each bias track.
+     - ``python -m ucslices balance``, run by ``make hand`` in CI, which
+       reads every extracted MCML cell, sets the coupling of each
+       differential pair into VBN and VBP against the cell's tail gate
+       capacitance and fails past a 2 mV kick, with its tests in
+       ``tests/test_balance.py``. ucml_xor2 and ucml_dly stay open as
+       balance:ucml_xor2 and balance:ucml_dly.

@@ -84,50 +84,49 @@ MACRO ucml_buf
       RECT 0.32 0.64 0.48 1.77 ;
       RECT 1.34 0.64 1.5 1.77 ;
       RECT 2.36 0.64 2.52 1.77 ;
-      RECT 4.12 0.64 4.28 1.77 ;
-      RECT 5.88 0.64 6.04 1.77 ;
-      RECT 7.64 0.64 7.8 1.77 ;
-      RECT 9.4 0.64 9.56 1.77 ;
-      RECT 11.16 0.64 11.32 1.77 ;
-      RECT 12.92 0.64 13.08 1.77 ;
-      RECT 13.94 0.64 14.1 1.77 ;
+      RECT 3.38 0.64 3.54 1.77 ;
+      RECT 4.4 0.64 4.56 1.77 ;
+      RECT 6.16 0.64 6.32 1.77 ;
+      RECT 7.92 0.64 8.08 1.77 ;
+      RECT 9.68 0.64 9.84 1.77 ;
+      RECT 11.44 0.64 11.6 1.77 ;
+      RECT 13.2 0.64 13.36 1.77 ;
       RECT 14.96 0.64 15.12 1.77 ;
       RECT 0.83 0.83 0.99 2.945 ;
       RECT 1.85 0.83 2.01 2.945 ;
-      RECT 3.24 0.83 3.4 0.895 ;
-      RECT 5 0.83 5.16 0.895 ;
-      RECT 6.76 0.83 6.92 0.895 ;
-      RECT 8.52 0.83 8.68 0.895 ;
-      RECT 10.28 0.83 10.44 0.895 ;
-      RECT 12.04 0.83 12.2 0.895 ;
-      RECT 13.43 0.83 13.59 1.155 ;
-      RECT 14.45 0.83 14.61 1.155 ;
-      RECT 3.175 0.895 3.465 1.105 ;
-      RECT 4.935 0.895 5.225 1.105 ;
-      RECT 6.695 0.895 6.985 1.105 ;
-      RECT 8.455 0.895 8.745 1.105 ;
-      RECT 10.215 0.895 10.505 1.105 ;
-      RECT 11.975 0.895 12.265 1.105 ;
-      RECT 3.24 1.105 3.4 1.77 ;
-      RECT 5 1.105 5.16 1.77 ;
-      RECT 6.76 1.105 6.92 1.77 ;
-      RECT 8.52 1.105 8.68 1.77 ;
-      RECT 10.28 1.105 10.44 1.77 ;
-      RECT 12.04 1.105 12.2 1.77 ;
-      RECT 13.365 1.155 13.655 1.365 ;
-      RECT 14.385 1.155 14.675 1.365 ;
-      RECT 13.43 1.365 13.59 3.18 ;
-      RECT 14.45 1.365 14.61 3.18 ;
+      RECT 2.87 0.83 3.03 1.155 ;
+      RECT 3.89 0.83 4.05 1.155 ;
+      RECT 5.28 0.83 5.44 0.895 ;
+      RECT 7.04 0.83 7.2 0.895 ;
+      RECT 8.8 0.83 8.96 0.895 ;
+      RECT 10.56 0.83 10.72 0.895 ;
+      RECT 12.32 0.83 12.48 0.895 ;
+      RECT 14.08 0.83 14.24 0.895 ;
+      RECT 5.215 0.895 5.505 1.105 ;
+      RECT 6.975 0.895 7.265 1.105 ;
+      RECT 8.735 0.895 9.025 1.105 ;
+      RECT 10.495 0.895 10.785 1.105 ;
+      RECT 12.255 0.895 12.545 1.105 ;
+      RECT 14.015 0.895 14.305 1.105 ;
+      RECT 5.28 1.105 5.44 1.77 ;
+      RECT 7.04 1.105 7.2 1.77 ;
+      RECT 8.8 1.105 8.96 1.77 ;
+      RECT 10.56 1.105 10.72 1.77 ;
+      RECT 12.32 1.105 12.48 1.77 ;
+      RECT 14.08 1.105 14.24 1.77 ;
+      RECT 2.805 1.155 3.095 1.365 ;
+      RECT 3.825 1.155 4.115 1.365 ;
+      RECT 2.87 1.365 3.03 3.18 ;
+      RECT 3.89 1.365 4.05 3.18 ;
       RECT 1.2 1.975 1.64 2.185 ;
-      RECT 7.5 1.975 7.94 2.185 ;
-      RECT 13.8 1.975 14.24 2.185 ;
-      RECT 3.1 2.465 3.54 2.675 ;
+      RECT 3.24 1.975 3.68 2.185 ;
+      RECT 9.54 1.975 9.98 2.185 ;
+      RECT 5.14 2.465 5.58 2.675 ;
       RECT 0.32 2.92 0.48 3.56 ;
       RECT 1.34 2.92 1.5 3.56 ;
       RECT 2.36 2.92 2.52 3.56 ;
-      RECT 12.92 2.92 13.08 3.56 ;
-      RECT 13.94 2.92 14.1 3.56 ;
-      RECT 14.96 2.92 15.12 3.56 ;
+      RECT 3.38 2.92 3.54 3.56 ;
+      RECT 4.4 2.92 4.56 3.56 ;
       RECT 0.765 2.945 1.055 3.155 ;
       RECT 1.785 2.945 2.075 3.155 ;
       RECT 0.83 3.155 0.99 3.18 ;
@@ -135,43 +134,72 @@ MACRO ucml_buf
     LAYER Metal2 ;
       RECT 0.75 -0.25 1.07 0.25 ;
       RECT 1.77 -0.25 2.09 0.25 ;
-      RECT 3.16 -0.25 3.48 0.25 ;
-      RECT 4.92 -0.25 5.24 0.25 ;
-      RECT 6.68 -0.25 7 0.25 ;
-      RECT 8.44 -0.25 8.76 0.25 ;
-      RECT 10.2 -0.25 10.52 0.25 ;
-      RECT 11.96 -0.25 12.28 0.25 ;
-      RECT 13.35 -0.25 13.67 0.25 ;
-      RECT 14.37 -0.25 14.69 0.25 ;
-      RECT 3.175 0.25 3.465 1.1 ;
-      RECT 4.935 0.25 5.225 1.1 ;
-      RECT 6.695 0.25 6.985 1.1 ;
-      RECT 8.455 0.25 8.745 1.1 ;
-      RECT 10.215 0.25 10.505 1.1 ;
-      RECT 11.975 0.25 12.265 1.1 ;
-      RECT 7.575 0.74 7.865 2.18 ;
+      RECT 2.79 -0.25 3.11 0.25 ;
+      RECT 3.81 -0.25 4.13 0.25 ;
+      RECT 5.2 -0.25 5.52 0.25 ;
+      RECT 6.96 -0.25 7.28 0.25 ;
+      RECT 8.72 -0.25 9.04 0.25 ;
+      RECT 10.48 -0.25 10.8 0.25 ;
+      RECT 12.24 -0.25 12.56 0.25 ;
+      RECT 14 -0.25 14.32 0.25 ;
+      RECT 5.215 0.25 5.505 1.1 ;
+      RECT 6.975 0.25 7.265 1.1 ;
+      RECT 8.735 0.25 9.025 1.1 ;
+      RECT 10.495 0.25 10.785 1.1 ;
+      RECT 12.255 0.25 12.545 1.1 ;
+      RECT 14.015 0.25 14.305 1.1 ;
+      RECT 9.615 0.74 9.905 2.18 ;
+      RECT 7.9 1.11 8.1 1.16 ;
+      RECT 13.18 1.11 13.38 1.16 ;
       RECT 0.48 1.16 1.565 1.36 ;
-      RECT 13.365 1.16 15.36 1.36 ;
+      RECT 2.805 1.16 4.625 1.36 ;
+      RECT 7.855 1.16 8.145 1.36 ;
+      RECT 13.135 1.16 13.425 1.36 ;
+      RECT 15.08 1.16 15.36 1.36 ;
       RECT 1.275 1.36 1.565 2.18 ;
-      RECT 13.875 1.575 14.165 2.4 ;
-      RECT 0 1.9 0.48 2 ;
-      RECT 0 2.2 0.48 2.3 ;
-      RECT 15.36 2.2 15.56 2.95 ;
-      RECT 3.12 2.3 3.52 2.7 ;
-      RECT 0.765 2.95 15.56 3.15 ;
+      RECT 7.9 1.36 8.1 1.58 ;
+      RECT 13.18 1.36 13.38 1.58 ;
+      RECT 6.94 1.53 7.14 1.58 ;
+      RECT 12.22 1.53 12.42 1.58 ;
+      RECT 6.89 1.58 8.15 1.78 ;
+      RECT 12.17 1.58 13.43 1.78 ;
+      RECT 6.94 1.78 7.14 2 ;
+      RECT 7.9 1.78 8.1 1.83 ;
+      RECT 12.22 1.78 12.42 2 ;
+      RECT 13.18 1.78 13.38 1.83 ;
+      RECT 3.21 1.93 3.71 2 ;
+      RECT 0.48 2 1.065 2.2 ;
+      RECT 1.775 2 3.71 2.2 ;
+      RECT 4.335 2 4.625 2.2 ;
+      RECT 6.895 2 7.185 2.2 ;
+      RECT 12.175 2 12.465 2.2 ;
+      RECT 15.08 2 15.36 2.2 ;
+      RECT 3.21 2.2 3.71 2.25 ;
+      RECT 4.38 2.2 4.58 2.95 ;
+      RECT 6.94 2.2 7.14 2.25 ;
+      RECT 12.22 2.2 12.42 2.25 ;
+      RECT 5.16 2.3 5.56 2.7 ;
+      RECT 0.765 2.95 4.58 3.15 ;
       RECT 0.75 3.53 1.07 4.03 ;
       RECT 1.77 3.53 2.09 4.03 ;
-      RECT 3.16 3.53 3.48 4.03 ;
-      RECT 4.92 3.53 5.24 4.03 ;
-      RECT 6.68 3.53 7 4.03 ;
-      RECT 8.44 3.53 8.76 4.03 ;
-      RECT 10.2 3.53 10.52 4.03 ;
-      RECT 11.96 3.53 12.28 4.03 ;
-      RECT 13.35 3.53 13.67 4.03 ;
-      RECT 14.37 3.53 14.69 4.03 ;
+      RECT 2.79 3.53 3.11 4.03 ;
+      RECT 3.81 3.53 4.13 4.03 ;
+      RECT 5.2 3.53 5.52 4.03 ;
+      RECT 6.96 3.53 7.28 4.03 ;
+      RECT 8.72 3.53 9.04 4.03 ;
+      RECT 10.48 3.53 10.8 4.03 ;
+      RECT 12.24 3.53 12.56 4.03 ;
+      RECT 14 3.53 14.32 4.03 ;
     LAYER Metal3 ;
-      RECT 0.145 1.575 14.165 1.785 ;
-      RECT 0.145 1.785 0.435 2.2 ;
+      RECT 4.335 1.16 7.62 1.36 ;
+      RECT 7.855 1.16 12.9 1.36 ;
+      RECT 13.135 1.16 15.695 1.36 ;
+      RECT 7.42 1.36 7.62 2 ;
+      RECT 12.7 1.36 12.9 2 ;
+      RECT 0.775 2 2.065 2.2 ;
+      RECT 4.335 2 7.185 2.2 ;
+      RECT 7.42 2 12.465 2.2 ;
+      RECT 12.7 2 15.695 2.2 ;
   END
 END ucml_buf
 

@@ -62,7 +62,8 @@ def test_printed_figures():
     assert row["swing_v"] == pytest.approx(0.29)
     assert row["tail_ua"] == pytest.approx(120)
     assert row["load_ff"] == pytest.approx(20)
-    assert row["stage_rate_gbps"] == 2
+    # 0.55 V at 2 Gb/s and 0.40 V at 3 Gb/s against 90% of 0.59 V
+    assert row["stage_rate_gbps"] == pytest.approx(2 + (0.55 - 0.531) / 0.15)
     assert (row["z_rise_ps"], row["z_fall_ps"]) == pytest.approx((90, 180))
     assert (row["zn_rise_ps"], row["zn_fall_ps"]) == pytest.approx((110, 240))
 
@@ -97,7 +98,7 @@ def test_rates_after_the_first_miss_are_not_printed():
     # the deck stops at 2000, the first rate below 90% of 0.59 V
     text = replaced(GOOD, "diff_pp_v_2000", 0.5)
     text = "\n".join(line for line in text.splitlines() if not line.startswith("diff_pp_v_3000"))
-    assert measure.figures(text, RATES, 0.3)["stage_rate_gbps"] == 1
+    assert measure.figures(text, RATES, 0.3)["stage_rate_gbps"] == pytest.approx(1 + (0.58 - 0.531) / 0.08)
 
 
 def test_rate_printed_after_a_miss_fails():
@@ -128,12 +129,21 @@ def test_swing_is_the_smaller_side(z_low, zn_low, expected):
 def test_rate_just_below_reach_fails():
     full = 0.6
     limit = measure.REACH * full
+    # a rate at the limit still reaches, so the crossing lies past it
     assert measure.highest_rate([(1000, 0.6), (2000, limit), (3000, 0.1)], full) == 2000
-    assert measure.highest_rate([(1000, 0.6), (2000, limit * (1 - 1e-6)), (3000, 0.1)], full) == 1000
+    below = measure.highest_rate([(1000, 0.6), (2000, limit * (1 - 1e-6)), (3000, 0.1)], full)
+    assert 1999 < below < 2000
 
 
 def test_rate_stops_at_first_miss():
-    assert measure.highest_rate([(3000, 0.59), (1000, 0.59), (2000, 0.3)], 0.6) == 1000
+    # the crossing between 1000 and 2000, never past the miss at 2000
+    assert measure.highest_rate([(3000, 0.59), (1000, 0.59), (2000, 0.3)], 0.6) == pytest.approx(
+        1000 + 1000 * (0.59 - 0.54) / (0.59 - 0.3))
+
+
+def test_rate_interpolation_against_hand():
+    # 0.60 V at 1 Gb/s falling to 0.50 V at 2 Gb/s crosses 0.54 V at 1.6 Gb/s
+    assert measure.highest_rate([(1000, 0.60), (2000, 0.50)], 0.6) == pytest.approx(1600)
 
 
 def test_rate_missed_at_lowest_fails():

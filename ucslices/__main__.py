@@ -27,6 +27,11 @@ def main(argv=None):
     hand.add_argument("--corner", required=True, choices=["typ", "slow"])
     hand.add_argument("cells", nargs="*", help="rows to compare (default: every row of the table)")
 
+    balance = commands.add_parser("balance", help="coupling of each differential pair into the bias lines")
+    balance.add_argument("cells", nargs="+")
+    balance.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+    balance.add_argument("--pending", default="signoff/pending", help="list of known misses (rows balance:CELL)")
+
     commands.add_parser("known", help="print the cells that char and verilog know")
 
     args = parser.parse_args(argv)
@@ -44,6 +49,12 @@ def main(argv=None):
         elif args.command == "verilog":
             from .char.verilog import write_all
             write_all(cells=args.cells)
+        elif args.command == "balance":
+            from .balance import run
+            report, failures = run(args.cells, netlists=args.netlists, pending=args.pending)
+            print("\n".join(report))
+            if failures:
+                raise UcslicesError("; ".join(failures))
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))

@@ -64,12 +64,17 @@ def lesser(first, second):
 
 
 def highest_rate(peaks, full):
-    """Highest rate, in Mb/s from a list of (rate, peak to peak), up to which every rate reaches REACH of full."""
+    """Rate, in Mb/s from a list of (rate, peak to peak), at which the output falls to REACH of full.
+
+    The peak is taken as linear in rate between the last rate that reaches and
+    the first that misses, since the list's steps are a quarter of the figure.
+    """
+    target = REACH * full
     reached = None
     for rate, peak in sorted(peaks):
-        if peak < REACH * full:
+        if peak < target:
             break
-        reached = rate
+        reached = (rate, peak)
     else:
         top = max(rate for rate, _ in peaks)
         raise UcslicesError(
@@ -78,7 +83,8 @@ def highest_rate(peaks, full):
     if reached is None:
         low = min(rate for rate, _ in peaks)
         raise UcslicesError(f"the output misses {REACH:.0%} of its swing already at {low:g} Mb/s")
-    return reached
+    last, last_peak = reached
+    return last + (rate - last) * (last_peak - target) / (last_peak - peak)
 
 
 def peak_name(rate):

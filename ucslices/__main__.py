@@ -29,6 +29,16 @@ def main(argv=None):
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
+    density = commands.add_parser("density", help="DC current density and rail drop of a routed block's supply")
+    density.add_argument("def_file", metavar="DEF", help="routed block")
+    density.add_argument("--currents", required=True, help="CSV of cell, pin and current_ua")
+    density.add_argument("--lef", action="append", default=[], help="cell LEF, once per file")
+    density.add_argument("--tech-lef", default=None, help="technology LEF (default: the kit's)")
+    density.add_argument("--nets", default="VDD,VSS", help="comma-separated supply nets")
+    density.add_argument("--gds", default="build/gds/{cell}.gds", help="cell GDS, for the via stacks in a cell")
+    density.add_argument("--temp", type=float, default=125.0, help="temperature of the sheet resistance, C")
+    density.add_argument("--report", default=None, help="segment CSV (default: build/density/DESIGN.csv)")
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
@@ -47,6 +57,18 @@ def main(argv=None):
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))
+        elif args.command == "density":
+            from pathlib import Path
+
+            from . import density as check
+            report = args.report or f"build/density/{Path(args.def_file).stem}.csv"
+            tech = args.tech_lef or str(check.kit_lef())
+            nets = [net for net in args.nets.split(",") if net]
+            _, _, over = check.check(args.def_file, [tech, *args.lef], args.currents, nets=nets, gds=args.gds,
+                                     temp=args.temp, report=report)
+            if over:
+                print(f"error: {len(over)} segments over their DC limit", file=sys.stderr)
+                return 1
         elif args.command == "hand":
             from .char import hand, table
             rows = table.read(f"build/char/mcml_{args.corner}.csv")

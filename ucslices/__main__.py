@@ -29,6 +29,11 @@ def main(argv=None):
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
+    headroom = commands.add_parser("headroom", help="Vds - Vdsat of every stacked device of the MCML gates")
+    headroom.add_argument("--corner", required=True, help="corner of the limits files (typ, slow, fast, sf, fs)")
+    headroom.add_argument("cells", nargs="*", help="cells to run (default: all that have a bench)")
+    headroom.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+
     density = commands.add_parser("density", help="DC current density and rail drop of a routed block's supply")
     density.add_argument("def_file", metavar="DEF", help="routed block")
     density.add_argument("--currents", required=True, help="CSV of cell, pin and current_ua")
@@ -57,6 +62,16 @@ def main(argv=None):
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))
+        elif args.command == "headroom":
+            from . import headroom as check
+            found, table, supplies = check.run(args.corner, args.cells or list(check.CELLS), netlists=args.netlists)
+            check.report(found, table)
+            for path in check.write(found, table, supplies):
+                print(f"wrote {path}")
+            missed = [row for row in table if row.failed()]
+            if missed:
+                print(f"error: {len(missed)} devices miss their headroom budget", file=sys.stderr)
+                return 1
         elif args.command == "density":
             from pathlib import Path
 

@@ -226,6 +226,15 @@ def build(design, library, net_name, currents, stacks, site=SITE):
         for point, weight in points:
             network.loads.append(Load(layers[0], point, current * weight / total, label))
 
+    # Cells flipped onto a shared rail draw their stacks at the same places, and
+    # a cut drawn twice is still one cut, so a repeated via counts once.
+    unique = {}
+    for link in network.links:
+        key = (link.lower, link.upper, round(link.lower_point[0], 3), round(link.lower_point[1], 3),
+               round(link.upper_point[0], 3), round(link.upper_point[1], 3))
+        unique.setdefault(key, link)
+    network.links = list(unique.values())
+
     # feeds
     for pin in design.pins:
         if pin.net == net_name:

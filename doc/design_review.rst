@@ -94,8 +94,10 @@ First review
        of the headroom budget.
      - The straps and tracks of ``ucslices/template.toml`` and
        ``tests/test_template.py``. Our own current-density check over the
-       lane's supply network, with its tests, and the rail drop in
-       ``doc/headroom.md`` come with the lane slice and are pending.
+       lane's supply network (``python -m ucslices density``,
+       ``tests/test_density.py``) and the rail drop in ``doc/headroom.md``,
+       so far on fixtures of the drawn cells. The run on the lane slice is
+       pending (brief:current_density).
    * - DR-7
      - build and char wrote straight into the committed lef/ and lib/, so CI
        overwrote the committed views before they were compared, and a stale
@@ -418,7 +420,7 @@ devices with the ideal bias fixture of the change.
        ucml_bias and each gate (under about 4 mV on VSS and 5 mV on VDD),
        or the bias travels as currents to local diodes in ucml_tap.
      - The rail drop of the lane's supply network, with the lane slice.
-       Pending (review:R5-3, brief:headroom_report).
+       Pending (review:R5-3, brief:current_density).
    * - R5-4
      - The nominal tail is 111.2 uA at slow and 129.5 uA at fast, so the
        108 uA to 132 uA band leaves little for mismatch: 10 of 60 samples
@@ -434,8 +436,10 @@ devices with the ideal bias fixture of the change.
      - low
      - Vias from the Metal3 strap to the rail along ucml_buf2, and both
        lanes counted in the current-density check.
-     - The current-density check of the lane slice. Pending
-       (brief:current_density).
+     - The current-density check of the lane slice. On two flipped lanes
+       of the drawn cells at fast, the shared Metal1 rail reaches 0.98 of
+       its limit when fed at one end and 0.53 when fed at both
+       (``doc/headroom.md``). Pending (brief:current_density).
    * - R5-6
      - The change's decision paragraph gave ucml_buf2 as 120 uA and
        0.145 mW against its own table's 240 uA and 0.29 mW, and the plan

@@ -191,3 +191,74 @@ def test_missing_cell_gds_fails(tmp_path):
     macro = library.macros["stacked"]
     with pytest.raises(UcslicesError, match="stacked.gds is missing"):
         density.CellStacks(str(tmp_path / "{cell}.gds"))(macro, macro.pins["VDD"], library)
+
+
+# pdngen's generated via, as the echo block's DEF writes it
+VIA_DEF = """VERSION 5.8 ;
+DESIGN vias ;
+UNITS DISTANCE MICRONS 1000 ;
+VIAS 1 ;
+    - via1_2 + VIARULE via1Array + CUTSIZE 190 190  + LAYERS Metal1 Via1 Metal2  + CUTSPACING 220 220  + ENCLOSURE 50 125 5 50  + ROWCOL 1 2  ;
+END VIAS
+SPECIALNETS 1 ;
+    - VDD ( * VDD ) + USE POWER
+      + ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 0 0 ) ( 10000 0 )
+      NEW Metal2 0 + SHAPE STRIPE ( 5000 0 ) via1_2 ;
+END SPECIALNETS
+END DESIGN
+"""
+
+
+def test_generated_via_of_two_cuts(tmp_path):
+    path = tmp_path / "vias.def"
+    path.write_text(VIA_DEF)
+    design = lefdef.read_def(path, lefdef.read_lef([TECH]))
+    via = design.vias["via1_2"]
+    assert (via.cut, via.cuts) == ("Via1", 2)
+    # two 0.19 um cuts 0.22 um apart, enclosed by 0.05 um and 0.125 um on Metal1
+    assert via.pads["Metal1"][0] == pytest.approx((-0.35, -0.22, 0.35, 0.22))
+    net = design.nets["VDD"]
+    assert net.wires[0].rect == pytest.approx((0.0, -0.22, 10.0, 0.22))
+    assert (net.vias[0].name, net.vias[0].x, net.vias[0].y) == ("via1_2", 5.0, 0.0)
+
+
+def test_via_with_unknown_field_fails(tmp_path):
+    path = tmp_path / "vias.def"
+    path.write_text(VIA_DEF.replace("+ ROWCOL 1 2", "+ ROWCOL 1 2 + PATTERN 2_F"))
+    with pytest.raises(UcslicesError, match="PATTERN is not read"):
+        lefdef.read_def(path, lefdef.read_lef([TECH]))
+
+
+STACKED_DEF = """VERSION 5.8 ;
+DESIGN stacked ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 1 ;
+    - one stacked + FIXED ( 0 0 ) N ;
+END COMPONENTS
+PINS 1 ;
+    - VDD + NET VDD + SPECIAL + USE POWER
+      + PORT
+        + LAYER Metal3 ( 0 180 ) ( 20 820 )
+        + FIXED ( 0 0 ) N ;
+END PINS
+SPECIALNETS 1 ;
+    - VDD ( * VDD ) + USE POWER ;
+END SPECIALNETS
+END DESIGN
+"""
+
+
+def test_current_drawn_on_metal1_passes_the_cell_stack(tmp_path):
+    (tmp_path / "stacked.lef").write_text(TWO_LAYER)
+    (tmp_path / "stacked.def").write_text(STACKED_DEF)
+    (tmp_path / "currents.csv").write_text("cell,pin,current_ua\nstacked,VDD,300\n")
+    stacked_gds(tmp_path / "stacked.gds", ["Via1", "Via2"])
+    segments, drops, _ = density.check(tmp_path / "stacked.def", [TECH, tmp_path / "stacked.lef"],
+                                       tmp_path / "currents.csv", nets=["VDD"],
+                                       gds=str(tmp_path / "{cell}.gds"), out=lambda line: None)
+    vias = [segment for segment in segments if segment.kind == "via"]
+    assert len(vias) == 1
+    assert vias[0].current_ma == pytest.approx(0.300, rel=1e-6)
+    assert vias[0].limit_ma == pytest.approx(0.4)
+    # two cuts of 20 ohm in series carry the whole current
+    assert drops["VDD"][0] > 0.300e-3 * 40

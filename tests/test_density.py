@@ -262,3 +262,20 @@ def test_current_drawn_on_metal1_passes_the_cell_stack(tmp_path):
     assert vias[0].limit_ma == pytest.approx(0.4)
     # two cuts of 20 ohm in series carry the whole current
     assert drops["VDD"][0] > 0.300e-3 * 40
+
+
+def test_currents_from_two_files(tmp_path):
+    extra = tmp_path / "extra.csv"
+    extra.write_text("cell,pin,current_ua\nload_b,VDD,300\n")
+    first = tmp_path / "first.csv"
+    first.write_text("cell,pin,current_ua\nload_a,VDD,400\n")
+    _, drops, _ = density.check(STRAP, [TECH, LEF], [first, extra], nets=["VDD"], out=lambda line: None)
+    assert drops["VDD"][1].label == "far/VDD"
+
+
+def test_cell_in_two_currents_files_fails(tmp_path):
+    first = currents(tmp_path, 400, 300)
+    again = tmp_path / "again.csv"
+    again.write_text("cell,pin,current_ua\nload_b,VDD,300\n")
+    with pytest.raises(UcslicesError, match="load_b VDD is given in another currents file too"):
+        density.check(STRAP, [TECH, LEF], [first, again], nets=["VDD"], out=lambda line: None)

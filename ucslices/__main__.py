@@ -36,7 +36,8 @@ def main(argv=None):
 
     density = commands.add_parser("density", help="DC current density and rail drop of a routed block's supply")
     density.add_argument("def_file", metavar="DEF", help="routed block")
-    density.add_argument("--currents", required=True, help="CSV of cell, pin and current_ua")
+    density.add_argument("--currents", action="append", required=True,
+                         help="CSV of cell, pin and current_ua, once per file")
     density.add_argument("--lef", action="append", default=[], help="cell LEF, once per file")
     density.add_argument("--tech-lef", default=None, help="technology LEF (default: the kit's)")
     density.add_argument("--nets", default="VDD,VSS", help="comma-separated supply nets")

@@ -286,20 +286,27 @@ def _cut_limit(layer, count):
     return layer.jmax * count
 
 
-def check(def_path, lefs, currents_path, nets=("VDD", "VSS"), gds="build/gds/{cell}.gds", temp=125.0,
+def check(def_path, lefs, currents_paths, nets=("VDD", "VSS"), gds="build/gds/{cell}.gds", temp=125.0,
           report=None, out=print):
-    """Solve each net and print its figures; returns (segments, drops) and raises on a missing input."""
-    for path in [def_path, *lefs, currents_path]:
+    """Solve each net and print its figures; returns (segments, drops, over) and raises on a missing input."""
+    if isinstance(currents_paths, (str, Path)):
+        currents_paths = [currents_paths]
+    for path in [def_path, *lefs, *currents_paths]:
         if not Path(path).is_file():
             raise UcslicesError(f"{path} is missing")
     library = lefdef.read_lef(lefs)
     design = lefdef.read_def(def_path, library)
-    currents = read_currents(currents_path)
+    currents = {}
+    for path in currents_paths:
+        for key, value in read_currents(path).items():
+            if key in currents:
+                raise UcslicesError(f"{path}: {key[0]} {key[1]} is given in another currents file too")
+            currents[key] = value
     stacks = CellStacks(gds)
 
     used = sorted({layer for layer in library.order if library.layers[layer].kind == "ROUTING"
                    and library.layers[layer].rpersq is not None and layer in TC1}, key=library.order.index)
-    out(f"{design.name}: {Path(def_path).name}, currents from {currents_path}")
+    out(f"{design.name}: {Path(def_path).name}, currents from {', '.join(str(path) for path in currents_paths)}")
     out(f"sheet resistance from {lefs[0]} at {REFERENCE_C:g} C, scaled to {temp:g} C:")
     for layer in used:
         data = library.layers[layer]

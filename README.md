@@ -70,7 +70,7 @@ Every command writes only under `build/`.
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
 | `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
 | `python -m ucslices headroom --corner C [CELL ...]` | build/headroom/C.csv, Vds - Vdsat of every stacked device of the MCML gates in each input state, and build/headroom/currents_C.csv, each cell's supply current. It stops when a conducting device misses its budget in `doc/headroom.md` |
-| `python -m ucslices density DEF --currents CSV --lef LEF ...` | build/density/DESIGN.csv, the DC current of every supply segment and via of a routed block against the kit's limit, with the worst drop on VDD and VSS. It stops when a segment is over its limit |
+| `python -m ucslices density DEF --currents CSV ... --lef LEF ...` | build/density/DESIGN.csv, the DC current of every supply segment and via of a routed block against the kit's limit, with the worst drop on VDD and VSS. It stops when a segment is over its limit |
 | `python -m ucslices.post greater NAME SOURCE ...` | nothing. It prints `NAME = value`, the greater of the SOURCE figures that a bench printed in `$SIGNOFF_DIR/run.log` (`lesser` picks the lesser, `--log FILE` reads another log). `signoff` runs it after the ls_up benches |
 | `python -m ucslices slice --lanes N` | not written yet: tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
 | `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | not written yet: build/ssn/ rows of peak-to-peak supply and output noise |

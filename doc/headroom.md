@@ -127,7 +127,7 @@ The lane's cells carry their own supply: a 0.44 um Metal1 rail and a 0.64 um Met
 python -m ucslices density BLOCK.def --currents build/headroom/currents_slow.csv --lef lef/CELL.lef ...
 ```
 
-It reads the block's special nets and pins from its DEF, each cell's supply pin shapes from its LEF and the stacks between a pin's Metal1 and Metal3 shapes from the cell's GDS (build/gds), and solves VDD and VSS as resistor networks fed at the block's supply pins. Each cell draws the current that `python -m ucslices headroom` measured (the largest of its states), spread over its Metal1 pin at one point a site. Every wire segment between two nodes is held to the kit's DC limit for its layer and width, and every via to its limit per cut. The command exits non-zero when any segment is over, and writes every segment to `build/density/DESIGN.csv`.
+It reads the block's special nets and pins from its DEF, each cell's supply pin shapes from its LEF and the stacks between a pin's Metal1 and Metal3 shapes from the cell's GDS (build/gds), and solves VDD and VSS as resistor networks fed at the block's supply pins. Each MCML cell draws the current that `python -m ucslices headroom` measured (the largest of its states), spread over its Metal1 pin at one point a site. Static CMOS cells draw only leakage, nA against the lane's mA, and `tests/cases/density/cmos_currents.csv` lists them at 0 uA, so a block with row cells takes it as a second `--currents`. The routed echo block (`make block`), whose cells are all static CMOS, reads cleanly that way and carries no DC current. Every wire segment between two nodes is held to the kit's DC limit for its layer and width, and every via to its limit per cut. The command exits non-zero when any segment is over, and writes every segment to `build/density/DESIGN.csv`.
 
 | Item | Value | Source |
 |---|---|---|

@@ -34,6 +34,22 @@ def main(argv=None):
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
+    headroom = commands.add_parser("headroom", help="Vds - Vdsat of every stacked device of the MCML gates")
+    headroom.add_argument("--corner", required=True, help="corner of the limits files (typ, slow, fast, sf, fs)")
+    headroom.add_argument("cells", nargs="*", help="cells to run (default: all that have a bench)")
+    headroom.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+
+    density = commands.add_parser("density", help="DC current density and rail drop of a routed block's supply")
+    density.add_argument("def_file", metavar="DEF", help="routed block")
+    density.add_argument("--currents", action="append", required=True,
+                         help="CSV of cell, pin and current_ua, once per file")
+    density.add_argument("--lef", action="append", default=[], help="cell LEF, once per file")
+    density.add_argument("--tech-lef", default=None, help="technology LEF (default: the kit's)")
+    density.add_argument("--nets", default="VDD,VSS", help="comma-separated supply nets")
+    density.add_argument("--gds", default="build/gds/{cell}.gds", help="cell GDS, for the via stacks in a cell")
+    density.add_argument("--temp", type=float, default=125.0, help="temperature of the sheet resistance, C")
+    density.add_argument("--report", default=None, help="segment CSV (default: build/density/DESIGN.csv)")
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
@@ -58,6 +74,28 @@ def main(argv=None):
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))
+        elif args.command == "headroom":
+            from . import headroom as check
+            found, table, supplies = check.run(args.corner, args.cells or list(check.CELLS), netlists=args.netlists)
+            check.report(found, table)
+            for path in check.write(found, table, supplies):
+                print(f"wrote {path}")
+            missed = [row for row in table if row.failed()]
+            if missed:
+                print(f"error: {len(missed)} devices miss their headroom budget", file=sys.stderr)
+                return 1
+        elif args.command == "density":
+            from pathlib import Path
+
+            from . import density as check
+            report = args.report or f"build/density/{Path(args.def_file).stem}.csv"
+            tech = args.tech_lef or str(check.kit_lef())
+            nets = [net for net in args.nets.split(",") if net]
+            _, _, over = check.check(args.def_file, [tech, *args.lef], args.currents, nets=nets, gds=args.gds,
+                                     temp=args.temp, report=report)
+            if over:
+                print(f"error: {len(over)} segments over their DC limit", file=sys.stderr)
+                return 1
         elif args.command == "hand":
             from .char import hand, table
             rows = table.read(f"build/char/mcml_{args.corner}.csv")

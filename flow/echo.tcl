@@ -19,8 +19,9 @@ proc um {value} {
     return [expr {$value / double([[ord::get_db_block] getDbUnitsPerMicron])}]
 }
 
-file delete -force $out
+# only our own files, since build/block holds the slice too
 file mkdir $out
+file delete -force {*}[glob -nocomplain $out/echo.* $out/echo_* $out/klayout.lyt]
 set_thread_count 1
 
 # libraries and netlist

@@ -29,6 +29,9 @@ def main(argv=None):
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
+    slice_ = commands.add_parser("slice", help="tile the lane core and route the slice block")
+    slice_.add_argument("--lanes", type=int, required=True, help="lanes in the slice (only 1 so far)")
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
@@ -38,6 +41,9 @@ def main(argv=None):
         if args.command == "build":
             from .build import build
             build(args.cell, template_path=args.template)
+        elif args.command == "slice":
+            from .slice import run
+            run(args.lanes, template_path=args.template)
         elif args.command == "char":
             from .char import cmos, mcml, run_cells
             run_cells(args.corner, args.cells or [*mcml.CELLS, *cmos.CELLS], netlists=args.netlists, lefs=args.lefs)

@@ -11,7 +11,7 @@ CONFIG = signoff/ucslices.toml
 EXTRA = signoff/ucslices-corners.toml
 TIMES = build/times.txt
 
-.PHONY: all build block extract char hand verilog signoff check corners views test clean
+.PHONY: all build block slice extract char hand verilog signoff check corners views test clean
 .PHONY: $(CELLS:%=build-%) $(CORNERS:%=char-%)
 
 all: check
@@ -25,6 +25,10 @@ $(CELLS:%=build-%): build-%:
 # echo block placed and routed by OpenROAD, build/block/echo.{odb,def,gds}
 block:
 	$(OPENROAD) -no_init -threads 1 -exit flow/echo.tcl
+
+# one-lane slice, tiled here and routed by flow/slice.tcl in OpenROAD
+slice:
+	$(PYTHON) -m ucslices slice --lanes 1
 
 extract:
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
@@ -61,6 +65,7 @@ check:
 	@mkdir -p build; rm -f $(TIMES)
 	$(call stage,build)
 	$(call stage,block)
+	$(call stage,slice)
 	$(call stage,extract)
 	$(call stage,char)
 	$(call stage,hand)
@@ -76,7 +81,7 @@ corners:
 
 # committed views, copied from build/ by hand and never by CI
 views:
-	@for pair in build/lef/*.lef:lef build/verilog/*.v:cells build/char/*.csv:doc/char build/lib/*.lib:lib; do \
+	@for pair in build/lef/*.lef:lef build/cdl/*.cdl:cells build/verilog/*.v:cells build/char/*.csv:doc/char build/lib/*.lib:lib; do \
 		pattern=$${pair%%:*}; folder=$${pair##*:}; \
 		set -- $$pattern; \
 		if [ ! -e "$$1" ]; then \

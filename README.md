@@ -18,7 +18,7 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 | ls_dn | 3.3 V to 1.2 V shifter with true and complement outputs | pending |
 | iso_lo | X = A & !ISO | built: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the routed block pass in `signoff run` |
 | iso_hi | X = A or ISO | pending |
-| slice_1 | one lane tiled from the leaf cells | pending |
+| slice_1 | one lane tiled from the leaf cells | tiled and routed from ucml_dly, ucml_buf2 and ucml_xor2 with the echo path: drc, lvs, pex, lef, original and the routed block pass in `signoff run`; logic waits for the Verilog models of ucml_dly and ucml_xor2; 117.6 um by 7.56 um, 954.5 um2 as signoff measures it against the 900 um2 goal |
 
 A pending cell is still listed in the sign-off configuration. Its checks fail and are printed with their reason from `signoff/pending`.
 
@@ -70,7 +70,7 @@ Every command writes only under `build/`.
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
 | `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
 | `python -m ucslices.post greater NAME SOURCE ...` | nothing. It prints `NAME = value`, the greater of the SOURCE figures that a bench printed in `$SIGNOFF_DIR/run.log` (`lesser` picks the lesser, `--log FILE` reads another log). `signoff` runs it after the ls_up benches |
-| `python -m ucslices slice --lanes N` | not written yet: tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
+| `python -m ucslices slice --lanes N` | the tiled core and the routed block under build/block/ (slice_N.v, slice_N_core.tcl, .odb, .def, .gds, .log), build/lef/slice_N.lef, build/gds/slice_N.gds and the schematic build/cdl/slice_N.cdl. Only N = 1 is built so far |
 | `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | not written yet: build/ssn/ rows of peak-to-peak supply and output noise |
 | `make check` | builds everything and runs `signoff run signoff/ucslices.toml` (typ and slow) |
 | `make corners` | the same for fast, sf and fs |
@@ -92,24 +92,24 @@ The Makefile splits `make check` into targets that can each be rerun alone:
 |---|---|
 | `build` | `python -m ucslices build CELL` for every cell in `CELLS`, one process each |
 | `block` | `flow/echo.tcl` in OpenROAD, one thread |
+| `slice` | `python -m ucslices slice --lanes 1`, which runs `flow/slice.tcl` in OpenROAD, one thread |
 | `extract` | `signoff extract signoff/ucslices.toml` on the same cells |
 | `char` | `python -m ucslices char` at the typ and slow corners, for the built cells that it knows |
 | `hand` | `python -m ucslices hand --corner typ`, the extracted char table beside the hand figures |
 | `verilog` | `python -m ucslices verilog` on the same cells |
 | `signoff` | `signoff run signoff/ucslices.toml`, whole |
-| `views` | copies build/lef, build/verilog, build/char and build/lib into lef/, cells/, doc/char/ and lib/ |
+| `views` | copies build/lef into lef/, build/cdl and build/verilog into cells/, build/char into doc/char/ and build/lib into lib/ |
 | `clean` | removes build/ |
 
 `make corners` fails for now, because the configuration for the fast, sf and fs corners is not written yet. CI never runs `make views`. The committed views are updated by hand, and signoff's rebuilt check compares each of them with the copy that CI has just built.
 
 ## Block flow
 
-The double-height row cells are proven in a small routed block, the echo path of one lane. EN (1.2 V) is buffered by a kit `sg13g2_buf_1`, shifted to 3.3 V by ls_up, clamped by iso_lo while ISO is asserted, and leaves as ENECHO. The netlist is `flow/echo.v`, and `flow/echo.tcl` is the whole flow. It reads the tech LEF and tracks of the OpenROAD-flow-scripts platform under `$FLOW_HOME/platforms/ihp-sg13g2`, the kit's cell LEF and GDS, and our `build/lef` and `build/gds`.
+The double-height row cells were first proven in a small routed block, the echo path of one lane, which `make block` still builds as the smallest model of the flow. The block that signoff's routed check reads is now the one-lane slice (see below). EN (1.2 V) is buffered by a kit `sg13g2_buf_1`, shifted to 3.3 V by ls_up, clamped by iso_lo while ISO is asserted, and leaves as ENECHO. The netlist is `flow/echo.v`, and `flow/echo.tcl` is the whole flow. It reads the tech LEF and tracks of the OpenROAD-flow-scripts platform under `$FLOW_HOME/platforms/ihp-sg13g2`, the kit's cell LEF and GDS, and our `build/lef` and `build/gds`.
 
 | Command | Writes |
 |---|---|
 | `make block` | build/block/echo.odb, echo.def and echo.gds, with the router's violations in echo_drc.rpt |
-| `signoff run signoff/ucslices.toml --only routed` | build/signoff/ucslices/report.json for the routed check, which reads echo.odb and echo.gds |
 
 The core has four rows. The two tall cells are fixed side by side at the left of the lower row pair in R0, so their VSS rails lie on the pair's outer rails and their VDD rail on the shared middle one. The placer puts the buffer anywhere, and the gaps are filled with `sg13g2_fill_*`.
 
@@ -117,14 +117,49 @@ VDD and VSS come on Metal1 rails and one pair of Metal4 straps right of the tall
 
 After `detailed_route` the script stops on any violation or unrouted net. It then writes the DEF and has `$FLOW_HOME/util/def2stream.py` merge the cells' GDS into it. On this kit the layer map writes pins on the drawing datatype as well as the pin datatype, so no pin shape needs to be copied before DRC.
 
-`make block` takes about 7 s. The routed check on the drawn ls_up and iso_lo gives:
+`make block` takes about 7 s.
 
-| Item | Result |
+## The one-lane slice
+
+`python -m ucslices slice --lanes 1` builds slice_1, one lane of the data slice with its echo path. The lane's instances and nets are described once, in `ucslices/slice/lane.py`. The command writes the schematic `cells/slice_1.cdl` from that description (through build/cdl and `make views`) and the Verilog netlist that OpenROAD reads, so neither is ever taken from the layout.
+
+The lane core is ucml_dly, ucml_buf2 and ucml_xor2, abutted left to right in the lower row. The tiler reads their LEFs and places each cell where the one before ends. It stops with one line when a LEF is missing or garbled, when a cell is not a 3.78 um block, when a pin on a shared edge has no partner of the same net at the same heights on the same layer, or when two shapes of different nets (or an obstruction) touch across the edge. Z and ZN meet the next A and AN on the data tracks, and VBN, VBP and the supply straps meet at their fixed heights, so the nets inside the core are joined by abutment alone and the router leaves them (they are marked special).
+
+Until ls_dn and ucml_bias exist, the mode bits, their complements and the bias are ports of the block:
+
+| Port | Dir | Meaning |
+|---|---|---|
+| D, DN | in | lane data, ucml_dly's A and AN, on the block's left edge |
+| Q, QN | out | ucml_xor2's Z and ZN, routed to the top edge |
+| FAST, FASTN, SLOW, SLOWN | in | ucml_dly's delay setting at 1.2 V |
+| POL, POLN | in | ucml_xor2's lower pair (B, BN) at 1.2 V |
+| EN | in | 1.2 V, into ls_up |
+| ISO | in | 3.3 V, iso_lo's clamp |
+| ENECHO | out | EN through ls_up and iso_lo, 3.3 V |
+| VBN, VBP | in | bias, on the Metal3 tracks at the block's left edge |
+| VDD, VSS, VDDH | supply | Metal4 straps |
+
+ucml_xor2's FEED and FEEDN stay open until ucml_mux2 takes them. The other signal ports are placed on the top edge over the lane.
+
+`flow/slice.tcl` builds the block from the core that the tiler wrote (build/block/slice_1_core.tcl). The block is two rows high, so that the tall cells fit. The core is fixed at the left edge of the lower row, and ls_up and iso_lo are fixed right of it, six sites away. The rows start at the core's right edge, and a placement blockage keeps the first site free of fillers. A kit filler there would bring its NWell, which starts lower than the blocks' own, within 0.31 um of the lane's last NMOS (NW.d).
+
+The Metal3 tracks of this block are set in 0.42 um steps, the layer's own pitch and the template's track, where the platform's script uses 0.48 um. On the platform's grid no track lands above ucml_xor2's B and BN pins. The router is also asked for six access points a pin, since with the default it takes a planar access into a block's own obstruction for B and BN and never looks for the via access above them.
+
+The supply grid is a pair of Metal4 straps (VSS, VDD) every 20.25 um over the lane, which drop Via3 onto the cells' Metal3 straps, one VDD strap between the lane and the tall cells and one VSS strap over ls_up. The pitch is the lane width over the fewest pairs that keep it at or under 24 um. ucml_buf2 draws the most, 240 uA over 30.24 um (8.6 uA/um at fast), so no span between two straps draws more than 0.21 mA, under half of what the 0.44 um Metal1 rail may carry at the kit's 1 mA/um, which leaves room for a rail shared by two flipped lanes. VDDH comes as in the echo block, a Metal3 stripe on the tall cells' track (in from the right edge here) with a Metal4 strap over iso_lo.
+
+The run takes about 20 s. `signoff run signoff/ucslices.toml --only drc,lvs,pex,lef,routed` gives for slice_1:
+
+| Check | Result |
 |---|---|
-| uses/ls_up, uses/iso_lo | as now drawn |
-| drc/KLayout | no violation |
-| lvs | 20 devices match |
-| ls_dn, iso_hi | open in `signoff/pending`, since neither is drawn and the echo block has no place for them |
+| drc | no violation |
+| lvs | 47 devices and 18 ports match |
+| pex | 222 fF of wiring |
+| lef | size 117.6 by 7.56 um, 18 pins, no metal outside a PIN or OBS |
+| original | differs from all 168 kit cells |
+| routed | uses ucml_dly, ucml_buf2, ucml_xor2, ls_up and iso_lo as now drawn; drc no violation; lvs 47 devices match |
+| slice_1.area_um2 | 954.5 um2 (the layout's extent with the rails, straps and wells past the boundary) against the 900 um2 goal, open in `signoff/pending` |
+
+ls_dn and iso_hi stay open for the routed check, since neither is drawn. The logic, liberty and arcs checks of slice_1 wait for a lane model, which needs those of ucml_dly and ucml_xor2.
 
 ## Sign-off
 

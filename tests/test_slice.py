@@ -94,7 +94,7 @@ def test_outputs_meet_the_next_inputs(core):
 
 def test_ports_on_the_left_edge_and_abutted_nets(core):
     assert {net for net, _, _ in core.edge_pins} == {"D", "DN", "VBN", "VBP"}
-    assert all(box[0] == 0.0 for _, _, box in core.edge_pins)
+    assert all(box[0] == 0.0 and box[2] == 0.48 for _, _, box in core.edge_pins)
     # POL and Q are ports off the edge, which the router takes
     assert core.abutted == ["D", "DN", "VBN", "VBP", "buffered", "buffered_n", "delayed", "delayed_n"]
 

@@ -46,7 +46,8 @@ def run(lanes, root=BUILD, template_path=None, openroad="openroad"):
     root = Path(root)
 
     outside = {net for instance in lane.ROW for net in instance.pins.values() if net}
-    core = tile(lane.CORE, root / "lef", template.height, lane.PORTS, outside)
+    core = tile(lane.CORE, root / "lef", template.height, lane.PORTS, outside,
+                pin_length=template["data"]["length"])
     schematic = lane.cdl(lanes)
     netlist = lane.verilog(lanes)
     cells = list(dict.fromkeys(instance.cell for instance in lane.INSTANCES))

@@ -9,8 +9,6 @@ from ..errors import UcslicesError
 # LEF lengths are compared on the kit's 5 nm grid
 GRID = 0.005
 SUPPLIES = ("VDD", "VSS", "VDDH")
-# length of a block pin cut from a track at the core's edge, one site
-PIN_LENGTH = 0.48
 
 
 class TileError(UcslicesError):
@@ -105,10 +103,11 @@ def _edge(macro, side):
     return found
 
 
-def tile(instances, lef_folder, height, ports=(), outside=()):
+def tile(instances, lef_folder, height, ports=(), outside=(), pin_length=0.48):
     """x of every core instance, left to right, with their meeting pins checked.
 
     ports are the block's ports, outside the nets that cells beyond the core use.
+    A port on the core's left edge gets a pin pin_length long.
     """
     macros = {}
     for instance in instances:
@@ -140,7 +139,7 @@ def tile(instances, lef_folder, height, ports=(), outside=()):
         if net in ports and net not in SUPPLIES:
             right = min(box[2] for shape_layer, box in macros[first.cell].pins[pin]
                         if shape_layer == layer and _same(box[0], 0.0) and _same(box[1], bottom))
-            edge_pins.append((net, layer, (0.0, bottom, min(right, PIN_LENGTH), top)))
+            edge_pins.append((net, layer, (0.0, bottom, min(right, pin_length), top)))
 
     users = {}
     for instance in instances:

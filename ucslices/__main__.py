@@ -50,6 +50,9 @@ def main(argv=None):
     density.add_argument("--temp", type=float, default=125.0, help="temperature of the sheet resistance, C")
     density.add_argument("--report", default=None, help="segment CSV (default: build/density/DESIGN.csv)")
 
+    slice_ = commands.add_parser("slice", help="tile the lane core and route the slice block")
+    slice_.add_argument("--lanes", type=int, required=True, help="lanes in the slice (only 1 so far)")
+
     args = parser.parse_args(argv)
     if args.kit != KIT:
         print(f"error: kit {args.kit!r} is not supported, only {KIT}", file=sys.stderr)
@@ -59,6 +62,9 @@ def main(argv=None):
         if args.command == "build":
             from .build import build
             build(args.cell, template_path=args.template)
+        elif args.command == "slice":
+            from .slice import run
+            run(args.lanes, template_path=args.template)
         elif args.command == "char":
             from .char import cmos, mcml, run_cells
             run_cells(args.corner, args.cells or [*mcml.CELLS, *cmos.CELLS], netlists=args.netlists, lefs=args.lefs)

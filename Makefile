@@ -11,7 +11,7 @@ CONFIG = signoff/ucslices.toml
 EXTRA = signoff/ucslices-corners.toml
 TIMES = build/times.txt
 
-.PHONY: all build block slice extract char hand verilog signoff check corners views test clean
+.PHONY: all build block slice extract density char hand verilog signoff check corners views test clean
 .PHONY: $(CELLS:%=build-%) $(CORNERS:%=char-%)
 
 all: check
@@ -32,6 +32,21 @@ slice:
 
 extract:
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+# DC current density and rail drop of the routed slice's supply: the fast
+# corner's currents at -40 C for the density, the slow corner's at 125 C for
+# the drop. Each MCML cell draws what headroom measured on its extracted netlist.
+SLICE_LEFS = $(foreach cell,ucml_dly ucml_buf2 ucml_xor2 ls_up iso_lo,--lef lef/$(cell).lef)
+density: export OMP_NUM_THREADS = 1
+density:
+	$(PYTHON) -m ucslices headroom --corner fast
+	$(PYTHON) -m ucslices headroom --corner slow
+	$(PYTHON) -m ucslices density build/block/slice_1.def --currents build/headroom/currents_fast.csv \
+		--currents tests/cases/density/cmos_currents.csv $(SLICE_LEFS) --temp -40 \
+		--report build/density/slice_1_fast.csv
+	$(PYTHON) -m ucslices density build/block/slice_1.def --currents build/headroom/currents_slow.csv \
+		--currents tests/cases/density/cmos_currents.csv $(SLICE_LEFS) --temp 125 \
+		--report build/density/slice_1_slow.csv
 
 # One ngspice process per cell and corner, each with one thread.
 char: $(CORNERS:%=char-%)
@@ -70,6 +85,7 @@ check:
 	$(call stage,block)
 	$(call stage,slice)
 	$(call stage,extract)
+	$(call stage,density)
 	$(call stage,char)
 	$(call stage,hand)
 	$(call stage,verilog)

@@ -439,7 +439,10 @@ devices with the ideal bias fixture of the change.
      - The current-density check of the lane slice. On two flipped lanes
        of the drawn cells at fast, the shared Metal1 rail reaches 0.98 of
        its limit when fed at one end and 0.53 when fed at both
-       (``doc/headroom.md``). Pending (brief:current_density).
+       (``doc/headroom.md``). ``make density`` holds the routed one-lane
+       slice to the kit's limits in CI (largest ratio 0.38 at fast). The
+       shared rail of two lanes waits for the four-lane block
+       (review:R5-5).
    * - R5-6
      - The change's decision paragraph gave ucml_buf2 as 120 uA and
        0.145 mW against its own table's 240 uA and 0.29 mW, and the plan

@@ -161,4 +161,13 @@ The plan gives the two rails 0.05 V together. The one-lane fixture uses 19 mV of
 
 The bias is the tighter limit. VBN and VBP are referred to ucml_bias's own rails, and the design review (R5-3) found that a gate whose VSS sits 4 mV above the bias cell's, or whose VDD sits 5 mV below it, leaves the tail or swing rows. The rail offset between ucml_bias and any gate must therefore stay under 4 mV on VSS and 5 mV on VDD. The one-lane fixture fed at one end gives about twice that at its far end, so with ucml_bias at the feed a lane needs more feeds than one, or its bias sent as currents to each gate.
 
-The figures of this section will be rerun on the routed one-lane slice (build/block/slice_1.def) once it is built, and until then the current-density row stays open in `signoff/pending`.
+### The routed one-lane slice
+
+`make density` runs the same check on the routed one-lane slice (build/block/slice_1.def from `python -m ucslices slice --lanes 1`), whose supply grid feeds the lane's rails and straps from five pairs of vertical Metal4 straps, one every 20.25 um, rather than from one end:
+
+| Corner | Lane current (mA) | VDD drop (mV) | VSS drop (mV) | Largest ratio |
+|---|---|---|---|---|
+| slow (125 C) | 0.509 | 1.7 | 1.6 | 0.258 |
+| fast (-40 C) | 0.581 | 1.7 | 1.7 | 0.381 |
+
+The largest ratio is on the VDD Metal1 rail at the lane's right end, by ucml_xor2 (0.168 mA at fast on 0.44 um, against 0.44 mA). The slice has ucml_dly, ucml_buf2 and ucml_xor2 only, so it draws less than the fixture lane above, and its feeds every 20 um keep the drop under the 4 mV and 5 mV of R5-3. `make check` runs `make density`, which fails when any segment is over its limit.

@@ -11,8 +11,8 @@ module ucml_buf (A, AN, Z, ZN, VBN, VBP, VDD, VSS);
   assign ZN = ~A;
 
   specify
-    (A +=> Z) = (71:71:76, 72:72:77);
-    (A -=> ZN) = (72:72:77, 71:71:76);
+    (A +=> Z) = (77:77:82, 77:77:82);
+    (A -=> ZN) = (77:77:82, 77:77:82);
   endspecify
 
 endmodule

@@ -1,6 +1,6 @@
 # ucml_buf
 
-ucml_buf is an MCML buffer for the 1.2 V lane. A tail device set by VBN draws a constant current, and an NMOS pair steers it into one of two PMOS loads, so the output that takes the current drops by the swing and the other stays at VDD. VBP sets the loads to about 2.5 kOhm through the replica loop of ucml_bias, so the swing stays near 0.30 V at every corner. Z follows A and ZN follows AN. The cell is a LEF block with its wells tied inside.
+ucml_buf is an MCML buffer for the 1.2 V lane at drive 1. A tail device set by VBN draws a constant current, and an NMOS pair steers it into one of two PMOS loads, so the output that takes the current drops by the swing and the other stays at VDD. VBP sets the loads through the replica loop of ucml_bias, so the swing stays near 0.34 V at every corner. Z follows A and ZN follows AN. The cell is a LEF block with its wells tied inside.
 
 ## Ports
 
@@ -15,36 +15,43 @@ ucml_buf is an MCML buffer for the 1.2 V lane. A tail device set by VBN draws a 
 | VDD | supply | 1.2 V | supply |
 | VSS | supply | 0 V | ground and substrate |
 
-CML top levels are VDD for a high and VDD - Vsw for a low, with Vsw = 0.30 V. A and AN must always be driven to opposite levels.
+CML top levels are VDD for a high and VDD - Vsw for a low, with Vsw = 0.34 V. A and AN must always be driven to opposite levels. A and AN enter on the left edge and Z and ZN leave on the right edge, on Metal2 at the template's data tracks, so cells in a lane abut without routing.
 
 ## Performance
 
-These figures are from the extracted netlist (build/extracted/ucml_buf.spice, capacitance only), with an ideal replica fixture in place of ucml_bias. The tail therefore carries 109.6 uA at typ and 101.9 uA at slow rather than the design's 120 uA.
+These figures are from the extracted netlist (build/extracted/ucml_buf.spice, capacitance only), with an ideal replica fixture in place of ucml_bias.
 
 | Figure | typ | slow | Unit | Run |
 |---|---|---|---|---|
-| swing, smaller of Z and ZN | 0.292 | 0.286 | V | A |
-| tail current | 109.6 | 101.9 | uA | A |
-| delay, Z rising | 70.8 | 75.7 | ps | B |
-| delay, Z falling | 72.2 | 76.9 | ps | B |
-| highest 1010 rate with 90% of the swing | 2.5 | 2.5 | Gb/s | B |
-| load per output, three pair gates and 2 fF of wire | 25.1 | 24.3 | fF | B |
-| own output capacitance, a side | 8.0 | 7.7 | fF | B |
+| swing, smaller of Z and ZN | 0.336 | 0.332 | V | A |
+| swing with the tail 5% above the replica's | 0.380 | 0.368 | V | A |
+| tail current | 120.6 | 113.6 | uA | A |
+| delay, Z rising | 76.7 | 81.8 | ps | B |
+| delay, Z falling | 76.7 | 81.9 | ps | B |
+| Z rise / fall, 20% to 80% | 111.2 / 247.0 | 124.3 / 245.4 | ps | B |
+| ZN rise / fall, 20% to 80% | 115.6 / 270.4 | 129.0 / 265.5 | ps | B |
+| single-stage 1010 rate with 90% of the swing | 2.23 | 2.23 | Gb/s | B |
+| swing a chain of five settles to | 0.336 | 0.328 | V | B |
+| share of the tail steered at that swing | 99.4 | 98.2 | % | B |
+| PRBS7 rate with the chain's eye open by half its swing | 2.71 | 2.51 | Gb/s | B |
+| load per output, three ucml_buf gates and 2 fF of wire | 25.74 | 25.02 | fF | B |
+| own output capacitance, a side | 14.90 | 14.35 | fF | B |
+| power, VDD times the tail current | 0.145 | 0.123 | mW | A |
 
 typ is mos_tt at 1.20 V and 25 C. slow is mos_ss at 1.08 V and 125 C.
 
-Run A is `signoff sim signoff/ucslices.toml ucml_buf --corner typ` (and `--corner slow`), which runs benches/ucml_buf.sp on the extracted netlist with a full 0.30 V input step. The full `signoff run signoff/ucslices.toml` gives the same swings for the spec row ucml_buf_swing.
+Run A is `signoff sim signoff/ucslices.toml ucml_buf --corner typ` (and `--corner slow`), which runs benches/ucml_buf.sp on the extracted netlist with a full 0.34 V input step. The full `signoff run signoff/ucslices.toml` judges the same swings in its spec rows.
 
-Run B is `python -m ucslices char --corner typ` (and `--corner slow`), which runs benches/char_mcml.sp on the extracted netlist and writes build/char/mcml_typ.csv and mcml_slow.csv. Another extracted ucml_buf drives the input, and the load gates are extracted copies too. The delays run from the zero crossing of the differential input to that of the differential output. The rate is the highest of a fixed list of rates (1 to 16 Gb/s) up to which the differential output of a 1010 pattern still reaches 90% of its full swing.
+Run B is `python -m ucslices char --corner typ` (and `--corner slow`), which runs benches/char_mcml.sp on the extracted netlist and writes build/char/mcml_typ.csv and mcml_slow.csv (committed as doc/char/). Another extracted copy of the cell drives the input, and the load gates are extracted ucml_buf. The delays run from the zero crossing of the differential input to that of the differential output. The chain figures are those of five copies in a chain, each output also loaded with two more ucml_buf gates, under a PRBS7 pattern with seed 0x7F. The single-stage rate is where the differential output of a 1010 pattern falls to 90% of its full swing, interpolated between the rates of a list.
 
-The layout puts 1.34 fF between AN and VBP but only 0.08 fF between A and VBP (Cw8 and Cw2 in build/extracted/ucml_buf.spice), so every data edge kicks VBP with a charge that the two inputs do not cancel, and the lane's ucml_tap must hold VBP against it.
+The falls are slower than the rises because a falling output takes the tail current less what its load still draws. ZN falls 9% (typ) and 8% (slow) slower than Z. ZN also runs over the loads on Metal2 and carries 0.6 fF more wire than Z (build/extracted/ucml_buf.spice), which accounts for part of that; the rest is not isolated.
 
 ## Area
 
 | Cell | Size (um) | Area (um2) | Measured as |
 |---|---|---|---|
-| ucml_buf | 7.68 x 3.78 | 29.03 | boundary, 16 sites of 0.48 um and 9 tracks (lef/ucml_buf.lef) |
-| ucml_buf | 8.16 x 4.49 | 36.64 | drawn extent, ucml_buf.area_um2 from `signoff run signoff/ucslices.toml` |
+| ucml_buf | 15.84 x 3.78 | 59.88 | boundary (lef/ucml_buf.lef) |
+| ucml_buf | | 73.28 | drawn extent, ucml_buf.area_um2 from `signoff run signoff/ucslices.toml` |
 | sg13g2_buf_1 | 1.92 x 3.78 | 7.26 | boundary (kit LEF) |
 
-The drawn extent includes the NWell overhang and the rails that reach past the boundary. sg13g2_buf_1 is the kit's CMOS buffer of drive strength 1, shown for scale. ucml_buf takes four times its boundary area.
+The drawn extent includes the NWell overhang and the rails that reach past the boundary. sg13g2_buf_1 is the kit's CMOS buffer of drive strength 1, shown for scale. The tail of 1 um by 0.5 um fingers, which the bias mirror's diode shares so that the tail carries its design current, takes over half of the width.

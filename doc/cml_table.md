@@ -19,9 +19,9 @@ The load gates stay of ucml_buf's size for every cell, so a stronger drive sees 
 
 ## Stage figures
 
-The DUT is driven by a copy of itself from an ideal 0.30 V CML source with 20 ps edges, and it drives one lane load. A single slow step (one rise, one fall, 2 ns apart) gives the levels, the tail current, the delays and the edges. The 1010 rate is tried at each rate of a fixed list from 1 Gb/s up, and the deck stops at the first rate whose differential peak to peak falls below 90% of the full swing.
+The DUT is driven by a copy of itself from an ideal 0.34 V CML source with 20 ps edges, and it drives one lane load. A single slow step (one rise, one fall, 2 ns apart) gives the levels, the tail current, the delays and the edges. The 1010 rate is tried at each rate of a fixed list from 1 Gb/s up, in steps of 0.5 Gb/s up to 5 Gb/s, and the deck stops at the first rate whose differential peak to peak falls below 90% of the full swing. The stage rate is where the peak to peak crosses 90%, taken as linear in rate between the last rate that reaches it and the first that misses, since a step is a quarter of the figure.
 
-The copy of the load that measures its charge and the copy of the cell that gives the own capacitance are dropped from the runs that do not need them (a `.if` on the parameter phase, which the control part raises before it parses the deck again). The same is done with the chain's held copy after its DC sweep. Every extracted copy costs the same time in a transient, whether it switches or not. Dropping them moves the 1010 peak to peak at 1 Gb/s from 0.594 V to 0.587 V, nearer the settled 0.580 V, most likely because the copy of the load no longer switches on the fixture's shared bias lines. The stage rate stays at 2.50 Gb/s at both corners.
+The copy of the load that measures its charge and the copy of the cell that gives the own capacitance are dropped from the runs that do not need them (a `.if` on the parameter phase, which the control part raises before it parses the deck again). The same is done with the chain's held copy after its DC sweep. Every extracted copy costs the same time in a transient, whether it switches or not. Dropping them moves the 1010 peak to peak at 1 Gb/s from 0.594 V to 0.587 V, nearer the settled 0.580 V, most likely because the copy of the load no longer switches on the fixture's shared bias lines. These figures are from the first ucml_buf at 0.30 V.
 
 ## Chain figures
 
@@ -39,11 +39,11 @@ The PRBS runs take most of the time (about 18 s each for ucml_buf, against 27 s 
 |---|---|---|
 | swing_v | V | stage: smaller swing of Z and ZN |
 | tail_ua | uA | stage: DUT supply current with Z high |
-| load_ff | fF | lane load on one output, its charge over a 0.30 V step |
+| load_ff | fF | lane load on one output, its charge over a step of the swing |
 | self_ff | fF | own output capacitance a side, from an AC current at 1 GHz |
 | delay_rise_ps, delay_fall_ps | ps | stage: differential input to differential output, zero crossings |
 | z_rise_ps, z_fall_ps, zn_rise_ps, zn_fall_ps | ps | stage: single-ended 20% to 80% edges of Z and ZN |
-| stage_rate_gbps | Gb/s | stage: highest 1010 rate of the list up to which one stage keeps 90% of its swing |
+| stage_rate_gbps | Gb/s | stage: 1010 rate at which one stage falls to 90% of its swing, between two rates of the list |
 | chain_swing_v | V | chain: settled swing of the fifth stage, smaller of Z and ZN |
 | steer_pct | % | chain: share of the tail steered with the settled swing at the input |
 | eye_low_v | V | chain: PRBS7 eye opening of the fifth stage at 1 Gb/s |
@@ -52,22 +52,23 @@ The PRBS runs take most of the time (about 18 s each for ucml_buf, against 27 s 
 
 ## Results
 
-The figures below are those of the extracted ucml_buf on the ideal fixture, from `python -m ucslices char --corner typ` and `--corner slow`.
+The figures below are those of the extracted ucml_buf and ucml_buf2 on the ideal fixture, from `python -m ucslices char --corner typ` and `--corner slow`, and are committed as doc/char/mcml_typ.csv and mcml_slow.csv.
 
-| Figure | typ | slow |
-|---|---|---|
-| swing_v (V) | 0.290 | 0.281 |
-| tail_ua (uA) | 109.6 | 101.8 |
-| delay_rise_ps, delay_fall_ps | 70.9, 72.1 | 75.7, 76.8 |
-| z_rise_ps, z_fall_ps | 96.3, 188.7 | 107.8, 189.2 |
-| zn_rise_ps, zn_fall_ps | 110.1, 255.7 | 122.6, 249.8 |
-| stage_rate_gbps | 2.50 | 2.50 |
-| chain_swing_v (V) | 0.289 | 0.276 |
-| steer_pct | 98.2 | 95.5 |
-| eye_low_v (V) | 0.561 | 0.534 |
-| eye_rate_gbps | 2.87 | 2.65 |
+| Figure | ucml_buf, typ | ucml_buf, slow | ucml_buf2, typ | ucml_buf2, slow |
+|---|---|---|---|---|
+| swing_v (V) | 0.336 | 0.329 | 0.336 | 0.329 |
+| tail_ua (uA) | 120.4 | 113.4 | 240.7 | 226.6 |
+| load_ff, self_ff (fF) | 25.7, 14.9 | 25.0, 14.4 | 25.7, 28.5 | 25.0, 27.3 |
+| delay_rise_ps, delay_fall_ps | 76.7, 76.7 | 81.8, 81.9 | 50.1, 50.2 | 54.0, 54.2 |
+| z_rise_ps, z_fall_ps | 111.2, 247.0 | 124.3, 245.4 | 78.0, 154.3 | 87.7, 157.5 |
+| zn_rise_ps, zn_fall_ps | 115.6, 270.4 | 129.0, 265.5 | 80.7, 171.1 | 90.6, 172.2 |
+| stage_rate_gbps | 2.23 | 2.23 | 3.42 | 3.34 |
+| chain_swing_v (V) | 0.336 | 0.328 | 0.336 | 0.328 |
+| steer_pct | 99.4 | 98.2 | 99.4 | 98.2 |
+| eye_low_v (V) | 0.652 | 0.634 | 0.667 | 0.651 |
+| eye_rate_gbps | 2.71 | 2.51 | 3.82 | 3.51 |
 
-A falling output is about twice as slow as a rising one. The loads are in triode, and their incremental resistance at the full drop is about twice the R that the replica loop sets, so the last part of a fall settles slowly. ZN's edges are slower than Z's on the extracted netlist only. On the schematic (`python -m ucslices.char.standin --corner typ`) both outputs rise in 81.5 ps and fall in 171.9 ps, and the chain's eye rate is 3.61 Gb/s. We take the difference to come from the layout's extra capacitance on AN (1.34 fF to VBP against 0.08 fF on A), which slows the falling input of every stage that drives ZN low, but no run has isolated it yet.
+A falling output is about twice as slow as a rising one. The loads are in triode, and their incremental resistance at the full drop is about twice the R that the replica loop sets, so the last part of a fall settles slowly. The first drawing at this point had ZN fall in 336 ps against Z's 189 ps at typ, because AN alone coupled into the bias lines and kicked them at every edge (design review B-1). Since the outputs cross the tail as a twisted pair, the two falls are within 9% of each other for ucml_buf and 11% for ucml_buf2.
 
 ## Hand figures
 
@@ -75,17 +76,19 @@ A falling output is about twice as slow as a rising one. The loads are in triode
 
 | Figure | Hand figure | typ | slow |
 |---|---|---|---|
-| tail_ua | IREF times the mirror ratio | -9% | -15% |
-| load_ff | three gates of Cox W L and the wire | -4% | -7% |
-| swing_v | Ibias R | +6% | +10% |
-| slower delay | 0.69 R C_L | +26% | +39% |
-| stage_rate_gbps | a 1010 bit of 2 atanh(0.9) time constants, tau = delay / ln 2 | -23% | -18% |
-| z_rise_ps, zn_rise_ps | triode load rise with the driver's rise | -13%, 0% | -10%, +3% |
-| z_fall_ps, zn_fall_ps | triode load fall with the driver's fall | -9%, +24% | -7%, +23% |
-| chain_swing_v | Ibias R times the steered share | +7% | +13% |
+| tail_ua | IREF times the mirror ratio | 0% | -6% |
+| load_ff | three gates of Cox W L and the wire | -1% | -4% |
+| swing_v | Ibias R | -2% | +2% |
+| slower delay | 0.69 R C_L | -3% | +6% |
+| stage_rate_gbps | a 1010 bit of 2 atanh(0.9) time constants, tau = delay / ln 2 | -27% | -22% |
+| z_rise_ps, zn_rise_ps | triode load rise with the driver's rise | -20%, -17% | -17%, -13% |
+| z_fall_ps, zn_fall_ps | triode load fall with the driver's fall | -16%, -8% | -12%, -5% |
+| chain_swing_v | Ibias R times the steered share | -1% | +4% |
 | eye_low_v | the chain's full differential swing, twice chain_swing_v | -3% | -3% |
-| eye_rate_gbps | 1 / (sqrt(5) ln 4 tau), tau = delay / ln 2 | -7% | -9% |
+| eye_rate_gbps | 1 / (sqrt(5) ln 4 tau), tau = delay / ln 2 | -7% | -8% |
 
-The edges follow from a square-law triode load that carries the tail current at a drop of Vsw, as the loop sets it. Its overdrive is I / (beta Vsw) + Vsw/2 with beta = KP W/L of the load, where KP of sg13_lv_pmos is taken from the load rows of doc/sizing.md (83.3 uA/V2 at typ, 67.1 uA/V2 at slow). A falling output takes the whole tail into C_L against the load, and a rising one is pulled up by the load alone, which gives the two edges in closed form. The driver's edge of the same kind, worked out the same way for its own load of one pair gate, the wire and its drains, is added in squares, as cascaded edges are. ln 4 R C_L alone, the figure of a linear load, would be 115 ps at typ and put the falls 65% and 123% off.
+The columns are ucml_buf's, from `python -m ucslices hand --corner typ ucml_buf` and `--corner slow`. The stage rate sits nearest the limit, because a 1010 bit must also wait out the slow end of each fall, which a one-pole estimate does not see.
 
-The eye estimate treats each stage as one pole with the time constant of its delay. One such pole keeps half its eye open after ln 4 time constants a bit, and five in a chain stretch the edge by about the root of five. The slower delay at slow is 39% above 0.69 R C_L, which is why `make hand` runs typ only.
+The edges follow from a square-law triode load that carries the tail current at a drop of Vsw, as the loop sets it. Its overdrive is I / (beta Vsw) + Vsw/2 with beta = KP W/L of the load, where KP of sg13_lv_pmos is taken from the load rows of doc/sizing.md (83.3 uA/V2 at typ, 67.1 uA/V2 at slow). A falling output takes the whole tail into C_L against the load, and a rising one is pulled up by the load alone, which gives the two edges in closed form. The driver's edge of the same kind, worked out the same way for its own load of one pair gate, the wire and its drains, is added in squares, as cascaded edges are. ln 4 R C_L alone, the figure of a linear load, would be 160 ps for ucml_buf at typ and put the falls 55% and 69% off.
+
+The eye estimate treats each stage as one pole with the time constant of its delay. One such pole keeps half its eye open after ln 4 time constants a bit, and five in a chain stretch the edge by about the root of five. `make hand` runs typ only; at the chosen point slow is as close.

@@ -69,6 +69,7 @@ Every command writes only under `build/`.
 | `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, one ngspice session per cell |
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
 | `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
+| `python -m ucslices balance CELL ...` | nothing. It prints the coupling of each differential pair of an extracted MCML cell into VBN and VBP, and the kick that the difference gives the bias at every edge, and stops past 2 mV unless `signoff/pending` lists the cell as a known miss (a row `balance:CELL`) |
 | `python -m ucslices headroom --corner C [CELL ...]` | build/headroom/C.csv, Vds - Vdsat of every stacked device of the MCML gates in each input state, and build/headroom/currents_C.csv, each cell's supply current. It stops when a conducting device misses its budget in `doc/headroom.md` |
 | `python -m ucslices density DEF --currents CSV ... --lef LEF ...` | build/density/DESIGN.csv, the DC current of every supply segment and via of a routed block against the kit's limit, with the worst drop on VDD and VSS. It stops when a segment is over its limit |
 | `python -m ucslices.post greater NAME SOURCE ...` | nothing. It prints `NAME = value`, the greater of the SOURCE figures that a bench printed in `$SIGNOFF_DIR/run.log` (`lesser` picks the lesser, `--log FILE` reads another log). `signoff` runs it after the ls_up benches |
@@ -97,7 +98,8 @@ The Makefile splits `make check` into targets that can each be rerun alone:
 | `slice` | `python -m ucslices slice --lanes 1`, which runs `flow/slice.tcl` in OpenROAD, one thread |
 | `extract` | `signoff extract signoff/ucslices.toml` on the same cells |
 | `char` | `python -m ucslices char` at the typ and slow corners, for the built cells that it knows |
-| `hand` | `python -m ucslices hand --corner typ`, the extracted char table beside the hand figures |
+| `density` | `python -m ucslices headroom` at the fast and slow corners for the cells' currents, then `python -m ucslices density` on the routed slice at both |
+| `hand` | `python -m ucslices hand --corner typ`, the extracted char table beside the hand figures, then `python -m ucslices balance` on every MCML cell |
 | `verilog` | `python -m ucslices verilog` on the same cells |
 | `signoff` | `signoff run signoff/ucslices.toml`, whole |
 | `views` | copies build/lef into lef/, build/cdl and build/verilog into cells/, build/char into doc/char/ and build/lib into lib/ |

@@ -6,7 +6,8 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 
 | Cell | Function | State |
 |---|---|---|
-| ucml_buf | Z = A | built at the first design point (0.30 V): drc, lvs, pex, lef, logic and swing pass in `signoff run`; the chosen point of `doc/speed.md` and its second drive ucml_buf2 are not built yet |
+| ucml_buf | Z = A | built at the chosen point of `doc/speed.md` (0.34 V, 120 uA): drc, lvs, pex, lef, original, logic, its spec rows and the CML table with its chain figures pass; 15.84 um by 3.78 um |
+| ucml_buf2 | Z = A, twice ucml_buf's drive | built, with the same checks as ucml_buf, on the lane's net F; 30.24 um by 3.78 um |
 | ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original and its swing rows pass in `signoff run`; logic waits for its Verilog model |
 | ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
 | ucml_mux2 | Z = S ? D1 : D0 | pending |

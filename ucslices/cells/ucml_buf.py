@@ -163,7 +163,9 @@ def draw(template, name="ucml_buf"):
     # twisted twice so that each spends half its length beside each bias
     # track. One output beside VBN alone moved the bias at every edge, and the
     # falls of the stage stretched by a half.
-    end = width - 0.29
+    # The pair's Metal3 stops 0.215 um short of the right edge, so that it keeps
+    # its spacing to ucml_xor2's feed-through tracks, which run edge to edge.
+    end = width - 0.36
     length = end - rise_x
     jogs = _twist_places(rise_x + (1 - Z_HIGH_SHARE) * length / 2, Z_HIGH_SHARE * length,
                          drains["VSS"], (vbn_x, vbp_x), rise_x, end)

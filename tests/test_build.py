@@ -211,13 +211,26 @@ def test_xor2_data_pins_meet_ucml_buf_by_abutment(xor2):
         assert um(box.center().y) == pytest.approx(y), net
 
 
-def test_xor2_carries_the_feed_through_edge_to_edge(xor2):
+def test_xor2_feed_through_enters_and_leaves_on_its_tracks(xor2):
     size, pins, _ = xor2
     loaded = template.load()
     for net, key in (("FEED", "feed_true"), ("FEEDN", "feed_complement")):
-        (box,) = pins[net]["Metal3"]
-        assert (box.left, box.right) == (0, size.width())
-        assert um(box.center().y) == pytest.approx(loaded.track_y(loaded["tracks"][key]))
+        left, right = sorted(pins[net]["Metal3"], key=lambda box: box.left)
+        assert left.left == 0 and right.right == size.width()
+        for box in (left, right):
+            assert um(box.center().y) == pytest.approx(loaded.track_y(loaded["tracks"][key]))
+
+
+def test_xor2_feed_through_is_twisted_inside(xor2):
+    _, pins, obstructions = xor2
+    loaded = template.load()
+    low = loaded.track_y(loaded["tracks"]["feed_true"])
+    # between its two edge pieces each feed net runs on the other's track
+    inner = [polygon.bbox() for polygon in obstructions["Metal3"]
+             if um(polygon.bbox().center().y) == pytest.approx(low) and polygon.bbox().left > 0
+             and polygon.bbox().width() > 5000]
+    feed_right = max(box.left for box in pins["FEED"]["Metal3"])
+    assert any(box.right <= feed_right for box in inner)
 
 
 def test_xor2_switch_inputs_are_metal2_block_pins(xor2):
@@ -225,10 +238,28 @@ def test_xor2_switch_inputs_are_metal2_block_pins(xor2):
     assert sorted(pins["B"]) == sorted(pins["BN"]) == ["Metal2"]
 
 
-def test_xor2_feed_through_on_its_an_track_fails(tmp_path):
+def test_xor2_feed_through_on_tracks_apart_fails(tmp_path):
     edited = tmp_path / "template.toml"
     edited.write_text(template.DEFAULT.read_text().replace("feed_complement = 4", "feed_complement = 5"))
-    with pytest.raises(UcslicesError, match="ucml_xor2: AN's Metal3 at 2.1 um is less than 0.410 um "
-                                            "from the FEEDN track at 2.1 um"):
+    with pytest.raises(UcslicesError, match="ucml_xor2: FEED and FEEDN must be on adjacent tracks between "
+                                            "VBN and VBP for their twist, not at 1.26 um and 2.1 um"):
         build.build("ucml_xor2", template_path=edited, root=tmp_path / "build")
     assert no_views(tmp_path)
+
+
+def test_xor2_twists_are_the_feed_share_apart():
+    from ucslices.cells import ucml_xor2
+    one, two = ucml_xor2._twist_places(30.0, [(0.0, 5.0)], [(0.0, 6.0)], 20.0)
+    assert two - one == pytest.approx((1 - ucml_xor2.FEED_LOW_SHARE) * 30.0)
+    assert one - ucml_xor2.RUNG_HALF > 5.0
+
+
+def test_xor2_twists_with_no_room_are_refused():
+    from ucslices.cells import ucml_xor2
+    assert ucml_xor2._twist_places(30.0, [(2.0, 28.0)], [], 20.0) is None
+
+
+def test_xor2_inputs_stay_off_metal3():
+    from ucslices.cells import ucml_xor2
+    drawing, _ = ucml_xor2.draw(template.load())
+    assert not [box for layer, net, box in drawing.boxes if layer == "Metal3" and net in ("A", "AN")]

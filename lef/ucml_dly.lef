@@ -159,7 +159,7 @@ MACRO ucml_dly
       RECT 12.41 0.83 12.57 2.405 ;
       RECT 13.43 0.83 13.59 2.405 ;
       RECT 15.25 0.83 15.41 2.405 ;
-      RECT 16.27 0.83 16.43 1.955 ;
+      RECT 16.27 0.83 16.43 2.405 ;
       RECT 17.29 0.83 17.45 2.905 ;
       RECT 18.31 0.83 18.47 1.115 ;
       RECT 20.33 0.83 20.49 1.305 ;
@@ -207,7 +207,6 @@ MACRO ucml_dly
       RECT 18.82 1.595 18.98 1.77 ;
       RECT 20.33 1.595 20.49 2.795 ;
       RECT 2.03 1.825 2.19 3.18 ;
-      RECT 16.245 1.955 16.455 2.695 ;
       RECT 0.88 1.975 1.32 2.185 ;
       RECT 4.16 1.975 4.6 2.185 ;
       RECT 9.2 1.975 9.64 2.185 ;
@@ -221,10 +220,12 @@ MACRO ucml_dly
       RECT 30.24 1.975 30.68 2.185 ;
       RECT 34.54 1.975 34.98 2.185 ;
       RECT 40.6 1.975 41.04 2.185 ;
+      RECT 9.275 2.185 9.565 2.205 ;
       RECT 8.305 2.405 8.515 2.695 ;
       RECT 12.385 2.405 12.595 2.695 ;
       RECT 13.405 2.405 13.615 2.695 ;
       RECT 15.225 2.405 15.435 2.695 ;
+      RECT 16.245 2.405 16.455 2.695 ;
       RECT 5.92 2.465 6.36 2.675 ;
       RECT 19.18 2.465 19.62 2.675 ;
       RECT 8.33 2.695 8.49 3.18 ;
@@ -270,10 +271,11 @@ MACRO ucml_dly
       RECT 23.555 0.74 23.845 2.18 ;
       RECT 34.615 0.74 34.905 2.18 ;
       RECT 18.245 0.86 18.535 1.36 ;
-      RECT 1 1.11 1.2 1.16 ;
-      RECT 0.48 1.16 0.74 1.36 ;
-      RECT 0.955 1.16 1.245 1.36 ;
-      RECT 17.735 1.16 18.025 2.18 ;
+      RECT 0.48 1.16 1.245 1.36 ;
+      RECT 7.405 1.16 7.695 1.36 ;
+      RECT 15.695 1.16 18.025 1.36 ;
+      RECT 25.455 1.16 25.745 1.36 ;
+      RECT 37.755 1.16 38.045 1.36 ;
       RECT 41.5 1.16 41.76 1.36 ;
       RECT 1.965 1.28 2.255 1.78 ;
       RECT 13.875 1.28 14.165 1.78 ;
@@ -282,22 +284,29 @@ MACRO ucml_dly
       RECT 38.645 1.28 38.935 1.78 ;
       RECT 39.665 1.28 39.955 1.78 ;
       RECT 18.75 1.35 20.56 1.55 ;
-      RECT 1 1.36 1.2 1.98 ;
+      RECT 7.45 1.36 7.65 2 ;
+      RECT 17.735 1.36 18.025 2.18 ;
+      RECT 25.5 1.36 25.7 2 ;
+      RECT 37.8 1.36 38 2 ;
+      RECT 7.865 1.58 9.075 1.78 ;
       RECT 12.855 1.58 13.145 2.18 ;
-      RECT 9.275 1.7 9.565 2.2 ;
+      RECT 24.075 1.58 25.285 1.78 ;
+      RECT 36.375 1.58 37.585 1.78 ;
       RECT 15.695 1.7 15.985 2.2 ;
       RECT 10.86 1.93 11.06 1.98 ;
       RECT 0.955 1.98 1.245 2 ;
       RECT 10.815 1.98 11.105 2.18 ;
       RECT 0.48 2 1.245 2.2 ;
-      RECT 16.205 2 16.495 2.45 ;
+      RECT 7.45 2 9.565 2.2 ;
+      RECT 18.245 2 18.535 2.45 ;
+      RECT 24.055 2 25.7 2.2 ;
+      RECT 36.355 2 38 2.2 ;
       RECT 41.5 2 41.76 2.2 ;
       RECT 10.86 2.18 11.06 2.45 ;
-      RECT 1 2.2 1.2 2.25 ;
       RECT 5.94 2.42 6.34 2.8 ;
       RECT 19.2 2.42 19.6 2.8 ;
       RECT 8.26 2.45 11.11 2.65 ;
-      RECT 12.34 2.45 16.5 2.65 ;
+      RECT 12.34 2.45 18.54 2.65 ;
       RECT 20.265 2.64 20.555 3.14 ;
       RECT 21.285 2.64 21.575 3.14 ;
       RECT 31.325 2.64 31.615 3.14 ;
@@ -314,13 +323,24 @@ MACRO ucml_dly
       RECT 35.48 3.53 35.8 4.03 ;
       RECT 37.24 3.53 37.56 4.03 ;
     LAYER Metal3 ;
-      RECT 0.145 1.16 0.435 2 ;
-      RECT 0.955 1.16 18.025 1.36 ;
-      RECT 18.245 1.16 42.095 1.36 ;
-      RECT 1.965 1.58 13.145 1.78 ;
-      RECT 13.875 1.58 39.955 1.78 ;
-      RECT 0.145 2 15.985 2.2 ;
-      RECT 16.205 2 42.095 2.2 ;
+      RECT 0.955 1.16 7.695 1.36 ;
+      RECT 8.37 1.16 15.985 1.36 ;
+      RECT 18.245 1.16 24.78 1.36 ;
+      RECT 25.455 1.16 37.08 1.36 ;
+      RECT 37.755 1.16 42.095 1.36 ;
+      RECT 8.37 1.36 8.57 2 ;
+      RECT 24.58 1.36 24.78 2 ;
+      RECT 36.88 1.36 37.08 2 ;
+      RECT 1.965 1.58 8.155 1.78 ;
+      RECT 8.785 1.58 13.145 1.78 ;
+      RECT 13.875 1.58 24.365 1.78 ;
+      RECT 24.995 1.58 36.665 1.78 ;
+      RECT 37.295 1.58 39.955 1.78 ;
+      RECT 0.955 2 8.57 2.2 ;
+      RECT 8.805 2 15.985 2.2 ;
+      RECT 18.245 2 24.345 2.2 ;
+      RECT 24.58 2 36.645 2.2 ;
+      RECT 36.88 2 42.095 2.2 ;
       RECT 20.265 2.84 32.635 3.04 ;
   END
 END ucml_dly

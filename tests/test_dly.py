@@ -62,3 +62,35 @@ def test_end_contact_on_another_run_fails(net, left):
         group.end_contact(net, left=left)
     assert group.end_contact("FAST", left=True) == pytest.approx(group.x[0] - ucml_dly.END)
     assert group.end_contact("FASTN", left=False) == pytest.approx(group.x[-1] + ucml_dly.END)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    loaded = template.load()
+    drawing, _ = ucml_dly.draw(loaded)
+    return loaded, drawing
+
+
+@pytest.mark.parametrize("net", ["A", "AN", "Z", "ZN"])
+def test_data_nets_run_on_both_data_tracks(drawn, net):
+    loaded, drawing = drawn
+    heights = {round((box[1] + box[3]) / 2, 3) for layer, name, box in drawing.boxes
+               if layer == "Metal3" and name == net and box[2] - box[0] > 2.0}
+    assert heights == {loaded.track_y(loaded["data"]["true"]), loaded.track_y(loaded["data"]["complement"])}
+
+
+def test_twist_with_no_room_is_refused():
+    loaded = template.load()
+    drawing = Drawing("ucml_dly", loaded, ucml_dly.PORTS)
+    drawing.shape("Metal2", "VSS", 0.0, 1.0, 30.0, 2.4)
+    assert ucml_dly._place(drawing, 15.0, "A", "AN", "M", 1.26, 2.10, 1.68) is None
+
+
+@pytest.mark.parametrize("rung", ["A", "AN"])
+def test_twist_breaks_leave_each_net_whole(rung):
+    # the left run of each net ends where the right run of the other begins, across the jog or the rung
+    breaks = ucml_dly._breaks(10.0, rung, "A", "AN")
+    jog = "AN" if rung == "A" else "A"
+    assert breaks[jog] == pytest.approx((10.10, 9.90))
+    assert sorted(breaks[rung]) == pytest.approx(sorted((10.0 + ucml_dly.NEAR, 10.0 - ucml_dly.FAR)) if rung == "A"
+                                                 else sorted((10.0 - ucml_dly.NEAR, 10.0 + ucml_dly.FAR)))

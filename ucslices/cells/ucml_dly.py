@@ -61,6 +61,20 @@ RIGHT_MARGIN = 1.20
 # Metal2 under a data pin, long enough for the Metal2 minimum area
 PIN_M2 = 0.74
 
+# A/AN and Z/ZN cross the cell as twisted pairs on the data tracks, so that
+# each net spends about half its run beside each bias track. At a twist one
+# net jogs on Metal3, the other steps across on Metal2 under the jog, and the
+# net on the middle track hops under the jog on Metal2. The inputs twist once;
+# the outputs twist twice, OUTPUT_SHARE of their run apart. The shares trim
+# the split.
+INPUT_SHARE = 0.50
+OUTPUT_SHARE = 0.522
+# the rung's ends from the jog, on its high and its low track
+NEAR = 0.48
+FAR = 0.92
+HOP = 0.46
+SPACE = 0.21
+
 
 def draw(template):
     frame = BlockFrame(template)
@@ -149,49 +163,38 @@ def draw(template):
     for x in (f[1], f[3]):
         drawing.via1_stub("ZN", x, LOW_Y, m1_along_y=True)
     drawing.metal2_line("Z", [(s[1], HIGH_Y), (f[7], HIGH_Y)])
-    drawing.metal2_line("ZN", [(s[5], LOW_Y), (f[3], LOW_Y)])
+    drawing.metal2_line("ZN", [(s[5], LOW_Y), (f[7], LOW_Y)])
 
-    # AN: left pin, first stage contact, then Metal3 on the true track to the fast pair
+    # Both inputs rise to their tracks at AN's first stage contact and leave
+    # them at A's fast pair contact, so that A and AN run alike on Metal3.
+    # AN then reaches its own contact on Metal2.
     an_x = first.end_contact("AN", left=True)
-    drawing.shape("Metal2", "AN", 0.0, complement_y - 0.10, an_x + 0.145, complement_y + 0.10)
-    frame.data_pin(drawing, "AN", "left", complement_y, width)
+    for net, y in (("A", true_y), ("AN", complement_y)):
+        drawing.shape("Metal2", net, 0.0, y - 0.10, an_x + 0.145, y + 0.10)
+        frame.data_pin(drawing, net, "left", y, width)
+        drawing.via2(net, an_x, y)
     drawing.via1("AN", an_x, NMOS_GATE_Y)
-    drawing.metal2_line("AN", [(an_x, complement_y), (an_x, true_y)])
-    drawing.via2("AN", an_x, true_y)
-    drawing.shape("Metal3", "AN", an_x - 0.145, true_y - 0.10, f[6] + 0.145, true_y + 0.10)
-    wires.drop("AN", f[6], true_y)
-
-    # A: left pin, up to Metal3 on the complement track, to both A contacts
-    a_pin_x = 0.29
-    drawing.shape("Metal2", "A", 0.0, true_y - 0.10, PIN_M2, true_y + 0.10)
-    frame.data_pin(drawing, "A", "left", true_y, width)
-    drawing.via2("A", a_pin_x, true_y)
-    drawing.shape("Metal3", "A", a_pin_x - 0.145, true_y - 0.10, a_pin_x + 0.145, complement_y + 0.10)
-    drawing.shape("Metal3", "A", a_pin_x - 0.145, complement_y - 0.10, f[2] + 0.145,
-                  complement_y + 0.10)
     a_x = first.end_contact("A", left=False)
-    wires.lift("A", a_x, complement_y)
     fast.contact("A", 2)
     wires.lift("A", f[2], complement_y)
     fast.contact("AN", 6)
+    drawing.via2("AN", f[2], true_y)
+    drawing.via1("AN", f[6], NMOS_GATE_Y)
+    drawing.shape("Metal2", "AN", f[2] - 0.145, true_y - 0.10, f[6] + 0.145, true_y + 0.10)
+    drawing.shape("Metal2", "AN", f[6] - 0.145, true_y - 0.10, f[6] + 0.145, NMOS_GATE_Y + 0.10)
 
-    # outputs: Metal3 on the data tracks past the tails, down to the pins at the right edge
+    # Both outputs rise to their tracks at Z's outer drain, ZN from its Metal2
+    # line, and come down to the pins at the right edge.
     wires.stack("Z", f[7], true_y)
-    drawing.shape("Metal3", "Z", f[7] - 0.145, true_y - 0.10, width - 0.29 + 0.145, true_y + 0.10)
-    drawing.via2("Z", width - 0.29, true_y)
-    drawing.shape("Metal2", "Z", width - PIN_M2, true_y - 0.10, width, true_y + 0.10)
-    frame.data_pin(drawing, "Z", "right", true_y, width)
-    wires.stack("ZN", f[3], complement_y, down=0.0, up=LOW_Y - complement_y)
-    drawing.shape("Metal1", "ZN", f[3] - 0.105, complement_y - 0.145, f[3] + 0.105, LOW_Y + 0.145)
-    drawing.shape("Metal3", "ZN", f[3] - 0.145, complement_y - 0.10, width - 0.29 + 0.145,
-                  complement_y + 0.10)
-    drawing.via2("ZN", width - 0.29, complement_y)
-    drawing.shape("Metal2", "ZN", width - PIN_M2, complement_y - 0.10, width, complement_y + 0.10)
-    frame.data_pin(drawing, "ZN", "right", complement_y, width)
+    drawing.via2("ZN", f[7], complement_y)
+    drawing.shape("Metal2", "ZN", f[7] - 0.145, complement_y - 0.10, f[7] + 0.145, LOW_Y + 0.10)
+    for net, y in (("Z", true_y), ("ZN", complement_y)):
+        drawing.via2(net, width - 0.29, y)
+        drawing.shape("Metal2", net, width - PIN_M2, y - 0.10, width, y + 0.10)
+        frame.data_pin(drawing, net, "right", y, width)
 
-    # M: Metal3 on the middle track to the second stage's M contact
+    # M: from its drain up to the middle track, and down to the second stage's contact
     wires.stack("M", g[1], middle_y)
-    drawing.shape("Metal3", "M", g[1] - 0.145, middle_y - 0.10, s[6] + 0.145, middle_y + 0.10)
     slow.contact("M", 6)
     wires.drop("M", s[6], middle_y)
 
@@ -201,11 +204,10 @@ def draw(template):
     drawing.via1("MN", s[2], NMOS_GATE_Y)
     drawing.metal2_line("MN", [(g[9], LOW_Y), (s[2], LOW_Y), (s[2], NMOS_GATE_Y)])
 
-    # CS: Metal3 on the middle track from the second stage to both half tails
-    switched = half_one.where("CS") + half_two.where("CS")
-    for x in [s[8]] + switched:
+    # CS: up to the middle track at the second stage and at both half tails
+    cs_columns = [s[8]] + half_one.where("CS") + half_two.where("CS")
+    for x in cs_columns:
         wires.stack("CS", x, middle_y)
-    drawing.shape("Metal3", "CS", s[8] - 0.145, middle_y - 0.10, switched[-1] + 0.145, middle_y + 0.10)
 
     # CF: a short Metal2 line into the first half tail, then Metal3 on the top track
     drawing.via1_stub("CF", f[8], ROW_Y, m1_along_y=True)
@@ -238,7 +240,133 @@ def draw(template):
     wires.load_bar(load_m + load_mn, g[6], frame.vbp_y)
     wires.load_bar(load_out, round(f[8] + END, 3), frame.vbp_y)
 
+    # the twists, where their Metal2 and Metal3 clear everything drawn so far
+    low, high = true_y, complement_y
+    input_start, input_end = an_x, f[2]
+    output_start, output_end = f[7], width - 0.29
+    # A's first stage contact takes its Via1 up at the complement track's
+    # height, so that the middle net's hop can pass under it
+    drawing.via1("A", a_x, high)
+    a_reach = ("Metal2", "A", (a_x - 0.145, high - 0.10, a_x + 0.60, high + 0.10))
+    inputs = _place(drawing, input_start + INPUT_SHARE * (input_end - input_start), "A", "AN", "M", low, high,
+                    middle_y, [a_reach])
+    if inputs is None:
+        raise UcslicesError("ucml_dly: no room for the twist of the input pair")
+    span = OUTPUT_SHARE * (output_end - output_start)
+    first_twist = _place(drawing, output_start + (output_end - output_start - span) / 2, "Z", "ZN", "CS", low,
+                         high, middle_y)
+    second_twist = None
+    if first_twist is not None:
+        second_twist = _place(drawing, first_twist[0] + span, "ZN", "Z", "CS", low, high, middle_y,
+                              _twist_shapes(*first_twist, "Z", "ZN", "CS", low, high, middle_y))
+    if second_twist is None:
+        raise UcslicesError("ucml_dly: no room for both twists of the output pair")
+    t, u, v = inputs[0], first_twist[0], second_twist[0]
+    if not (g[1] + HOP < t < s[6] - HOP and cs_columns[0] + HOP < u < v < cs_columns[-1] - HOP):
+        raise UcslicesError("ucml_dly: a twist lies outside the run of the net on its middle track")
+
+    # A/AN: A up to the complement track, AN down to the true track
+    _twist(drawing, *inputs, "A", "AN", "M", low, high, middle_y)
+    a_end, a_start = _breaks(*inputs, "A", "AN")["A"]
+    an_end, an_start = _breaks(*inputs, "A", "AN")["AN"]
+    _run(drawing, "A", input_start - 0.145, a_end, low)
+    _run(drawing, "A", a_start, input_end + 0.145, high)
+    _run(drawing, "AN", input_start - 0.145, an_end, high)
+    _run(drawing, "AN", an_start, input_end + 0.145, low)
+    _run(drawing, "M", g[1] - 0.145, t - HOP, middle_y)
+    _run(drawing, "M", t + HOP, s[6] + 0.145, middle_y)
+
+    # A's first stage contact from A's rung, or else from its high track
+    rung_high, rung_low = _ends(t, True)
+    if inputs[1] == "A" and rung_low < a_x < rung_high + 1.0:
+        drawing.shape("Metal2", "A", rung_high, high - 0.10, max(a_x, rung_high) + 0.145, high + 0.10)
+    elif a_x > max(a_end, a_start) + 0.30:
+        drawing.via2("A", a_x, high)
+        drawing.shape("Metal2", "A", *a_reach[2])
+    else:
+        raise UcslicesError("ucml_dly: A's first stage contact is not under A's high track or its rung")
+
+    # Z/ZN: Z up and back down, ZN down and back up
+    _twist(drawing, *first_twist, "Z", "ZN", "CS", low, high, middle_y)
+    _twist(drawing, *second_twist, "ZN", "Z", "CS", low, high, middle_y)
+    one, two = _breaks(*first_twist, "Z", "ZN"), _breaks(*second_twist, "ZN", "Z")
+    _run(drawing, "Z", output_start - 0.145, one["Z"][0], low)
+    _run(drawing, "Z", one["Z"][1], two["Z"][0], high)
+    _run(drawing, "Z", two["Z"][1], output_end + 0.145, low)
+    _run(drawing, "ZN", output_start - 0.145, one["ZN"][0], high)
+    _run(drawing, "ZN", one["ZN"][1], two["ZN"][0], low)
+    _run(drawing, "ZN", two["ZN"][1], output_end + 0.145, high)
+    _run(drawing, "CS", cs_columns[0] - 0.145, u - HOP, middle_y)
+    _run(drawing, "CS", u + HOP, v - HOP, middle_y)
+    _run(drawing, "CS", v + HOP, cs_columns[-1] + 0.145, middle_y)
+
     return drawing, width
+
+
+def _ends(x, rung_goes_up):
+    """x of the rung's vias on its high and its low track."""
+    return (x + NEAR, x - FAR) if rung_goes_up else (x - NEAR, x + FAR)
+
+
+def _twist_shapes(x, rung, up, down, middle, low, high, middle_y):
+    """(layer, net, box) of a twist at x, where up goes from the low track to
+    the high one and down the other way, and rung is the one that steps on Metal2."""
+    jog = down if rung == up else up
+    high_x, low_x = _ends(x, rung == up)
+    shapes = [("Metal3", jog, (x - 0.10, low - 0.10, x + 0.10, high + 0.10)),
+              ("Metal2", rung, (min(high_x, low_x) - 0.10, high - 0.10, max(high_x, low_x) + 0.10, high + 0.10)),
+              ("Metal2", rung, (low_x - 0.10, low - 0.10, low_x + 0.10, high + 0.10)),
+              ("Metal2", middle, (x - HOP - 0.145, middle_y - 0.10, x + HOP + 0.145, middle_y + 0.10))]
+    for net, via_x, y in ((rung, high_x, high), (rung, low_x, low), (middle, x - HOP, middle_y),
+                          (middle, x + HOP, middle_y)):
+        shapes += [(layer, net, (via_x - 0.145, y - 0.10, via_x + 0.145, y + 0.10))
+                   for layer in ("Metal2", "Metal3")]
+    return shapes
+
+
+def _breaks(x, rung, up, down):
+    """For up and down, where the Metal3 run left of the twist ends and the one right of it starts."""
+    high_x, low_x = _ends(x, rung == up)
+    if rung == up:
+        return {up: (low_x, high_x), down: (x + 0.10, x - 0.10)}
+    return {up: (x + 0.10, x - 0.10), down: (high_x, low_x)}
+
+
+def _place(drawing, target, up, down, middle, low, high, middle_y, keep=()):
+    """(x, rung) of the twist nearest target, with either net as the rung,
+    whose shapes keep SPACE from every other net's Metal2 and Metal3 drawn so
+    far and from keep; None if there is none."""
+    grid = 0.005
+    drawn = [(layer, net, box) for layer, net, box in drawing.boxes if layer in ("Metal2", "Metal3")]
+    drawn += list(keep)
+    for step in range(int(6.0 / grid)):
+        for x in (target + step * grid, target - step * grid):
+            x = round(round(x / grid) * grid, 3)
+            for rung in (up, down):
+                shapes = _twist_shapes(x, rung, up, down, middle, low, high, middle_y)
+                if all(_apart(box, other) for layer, net, box in shapes
+                       for other_layer, other_net, other in drawn if other_layer == layer and other_net != net):
+                    return x, rung
+    return None
+
+
+def _apart(one, two):
+    dx = max(two[0] - one[2], one[0] - two[2], 0.0)
+    dy = max(two[1] - one[3], one[1] - two[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5 >= SPACE - 1e-6
+
+
+def _twist(drawing, x, rung, up, down, middle, low, high, middle_y):
+    for layer, net, box in _twist_shapes(x, rung, up, down, middle, low, high, middle_y):
+        drawing.shape(layer, net, *box)
+    high_x, low_x = _ends(x, rung == up)
+    for net, via_x, y in ((rung, high_x, high), (rung, low_x, low), (middle, x - HOP, middle_y),
+                          (middle, x + HOP, middle_y)):
+        drawing.cut("Via2", net, via_x, y)
+
+
+def _run(drawing, net, left, right, y):
+    drawing.shape("Metal3", net, left, y - 0.10, right, y + 0.10)
 
 
 class Group:

@@ -13,6 +13,8 @@ def main(argv=None):
 
     build = commands.add_parser("build", help="layout and LEF of one cell")
     build.add_argument("cell")
+    build.add_argument("--variant", choices=["min"], default=None,
+                       help="min: the minimum-rule variant, under build/variants/")
 
     char = commands.add_parser("char", help="characterise the built cells at one corner")
     char.add_argument("--corner", required=True, choices=["typ", "slow"])
@@ -61,7 +63,7 @@ def main(argv=None):
     try:
         if args.command == "build":
             from .build import build
-            build(args.cell, template_path=args.template)
+            build(args.cell, template_path=args.template, variant=args.variant)
         elif args.command == "slice":
             from .slice import run
             run(args.lanes, template_path=args.template)

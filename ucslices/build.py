@@ -1,6 +1,7 @@
 """python -m ucslices build CELL: layout and LEF under build/."""
 
 import os
+import re
 from pathlib import Path
 
 from . import template as template_module
@@ -9,14 +10,18 @@ from .errors import UcslicesError
 from .layout import gds, lef
 
 BUILD = Path("build")
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+VARIANTS = ("min",)
 
 
-def build(cell, template_path=None, root=BUILD):
+def build(cell, template_path=None, root=BUILD, variant=None):
     if cell not in GENERATORS:
         known = ", ".join(sorted(GENERATORS))
         raise UcslicesError(f"no generator for cell {cell!r} (built cells: {known})")
     template = template_module.load(template_path or template_module.DEFAULT)
     module = generator(cell)
+    if variant is not None:
+        return _build_variant(cell, variant, module, template, root)
 
     drawing, width = module.draw(template)
     height = template.tall_height if getattr(module, "TALL", False) else template.height
@@ -33,14 +38,54 @@ def build(cell, template_path=None, root=BUILD):
     return gds_path, lef_path
 
 
-def _write_pair(cell, module, drawing, width, height, site, gds_path, lef_path):
+def _build_variant(cell, variant, module, template, root, schematics=SCHEMATICS):
+    """The minimum-rule variant: the same circuit in a frame without the slice template."""
+    from .layout.minimum import MinBlockFrame, MinTallFrame
+
+    if variant not in VARIANTS:
+        raise UcslicesError(f"no variant {variant!r} (variants: {', '.join(VARIANTS)})")
+    name = f"{cell}_{variant}"
+    schematic = _renamed_schematic(schematics / f"{cell}.cdl", cell, variant)
+
+    frame = (MinBlockFrame if module.BLOCK else MinTallFrame)(template)
+    drawing, _ = module.draw(template, frame=frame)
+    frame.finish(drawing)
+
+    folder = root / "variants"
+    gds_path, lef_path, cdl_path = (folder / f"{name}.{kind}" for kind in ("gds", "lef", "cdl"))
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        _write_pair(name, module, drawing, None, None, None, gds_path, lef_path, block=True)
+        cdl_path.write_text(schematic)
+    except OSError as error:
+        raise UcslicesError(f"{error.filename or root}: cannot write ({error.strerror})") from None
+    return gds_path, lef_path, cdl_path
+
+
+def _renamed_schematic(path, cell, variant):
+    """The cell's own CDL with its subcircuit renamed to the variant's name."""
+    name = f"{cell}_{variant}"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UcslicesError(f"{path}: cannot read the schematic of {cell} ({error.strerror})") from None
+    pattern = re.compile(rf"^(\.SUBCKT\s+){re.escape(cell)}(?=\s)", re.IGNORECASE | re.MULTILINE)
+    renamed, count = pattern.subn(rf"\g<1>{name}", text)
+    if count != 1:
+        raise UcslicesError(f"{path}: expected one .SUBCKT {cell}, found {count}")
+    return (f"* {name}: {cell} as in {path.parent.name}/{path.name}, written by "
+            f"python -m ucslices build {cell} --variant {variant}\n" + renamed)
+
+
+def _write_pair(cell, module, drawing, width, height, site, gds_path, lef_path, block=None):
     # Both views are written beside their targets and renamed only when both
     # exist, so a failed build keeps the old pair.
     gds_part = gds_path.with_name(f".{cell}.gds.part")
     lef_part = lef_path.with_name(f".{cell}.lef.part")
+    block = module.BLOCK if block is None else block
     try:
-        gds.write(drawing, width, height, gds_part)
-        lef.write(gds_part, lef_part, cell, module.LEF_PORTS, block=module.BLOCK, site=site)
+        gds.write(drawing, width, height, gds_part, name=cell)
+        lef.write(gds_part, lef_part, cell, module.LEF_PORTS, block=block, site=site)
         os.replace(gds_part, gds_path)
         try:
             os.replace(lef_part, lef_path)

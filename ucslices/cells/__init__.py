@@ -22,8 +22,8 @@ class Variant:
     def __getattr__(self, key):
         return getattr(self.module, key)
 
-    def draw(self, template):
-        return self.module.draw(template, name=self.name)
+    def draw(self, template, **options):
+        return self.module.draw(template, name=self.name, **options)
 
 
 def generator(name):

@@ -37,8 +37,8 @@ CONTACT_X = 4.46
 A_CONTACT_X = 2.00
 
 
-def draw(template):
-    frame = TallFrame(template)
+def draw(template, frame=None):
+    frame = TallFrame(template) if frame is None else frame
     drawing = Drawing("iso_lo", template, PORTS)
     width = round(SITES * template.site_width, 3)
     middle = width / 2

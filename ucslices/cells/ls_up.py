@@ -37,8 +37,8 @@ Q_M2_Y = 6.68
 TIE_Y = 6.20
 
 
-def draw(template):
-    frame = TallFrame(template)
+def draw(template, frame=None):
+    frame = TallFrame(template) if frame is None else frame
     drawing = Drawing("ls_up", template, PORTS)
     width = round(SITES * template.site_width, 3)
     middle = frame.height / 2
@@ -218,15 +218,15 @@ def draw(template):
         drawing.via1_stub("VDDH", vddh_x, y, m1_along_y=True)
     drawing.via1_stub("VDDH", vddh_x, TIE_Y)
     drawing.metal2_line("VDDH", [(vddh_x, r0), (vddh_x, TIE_Y)])
-    drawing.via2("VDDH", vddh_x, frame.vddh_y)
+    frame.track_via(drawing, "VDDH", vddh_x, frame.vddh_y)
 
     # VSS: MNW's source to the top rail on the left, MN1's to both rails
     bus = (width - 0.26, width - 0.10)
     drawing.shape("Metal1", "VSS", q_left_x - 0.08, mnw_top - 0.08, nl_x, mnw_top + 0.08)
-    drawing.shape("Metal1", "VSS", q_left_x - 0.08, mnw_top - 0.08, q_left_x + 0.08, frame.height)
+    drawing.shape("Metal1", "VSS", q_left_x - 0.08, mnw_top - 0.08, q_left_x + 0.08, frame.top)
     drawing.shape("Metal1", "VSS", nr_x, r3 - 0.04, bus[1], r3 + 0.12)
     drawing.shape("Metal1", "VSS", nr_x, r5 - 0.08, bus[1], r5 + 0.08)
-    drawing.shape("Metal1", "VSS", bus[0], r3 - 0.04, bus[1], frame.height)
+    drawing.shape("Metal1", "VSS", bus[0], r3 - 0.04, bus[1], frame.top)
     drawing.via1_stub("VSS", nr_x, r1)
     drawing.shape("Metal1", "VSS", nr_x - 0.145, r1 - 0.16, nr_x + 0.145, r1 + 0.16)
     drawing.via1_stub("VSS", nr_x, 0.11)

@@ -51,12 +51,12 @@ Z_HIGH_SHARE = 0.54
 HOP_HALF = 0.50
 
 
-def draw(template, name="ucml_buf"):
+def draw(template, name="ucml_buf", frame=None):
     if name not in DRIVES:
         raise UcslicesError(f"{name} is not a drive of ucml_buf, expected one of {', '.join(DRIVES)}")
     drive = DRIVES[name]
     pair, tail = PAIR_FINGERS * drive, TAIL_FINGERS * drive
-    frame = BlockFrame(template)
+    frame = BlockFrame(template) if frame is None else frame
     drawing = Drawing(name, template, PORTS)
 
     # one NMOS string: MN1 | MN2 | tail, sharing the tail node T at every even diffusion
@@ -94,7 +94,7 @@ def draw(template, name="ucml_buf"):
 
     # tail sources jump the bus on Metal2 to the VSS rail
     for x in drains["VSS"]:
-        drawing.via1("VSS", x, 1.00, m2_down=1.00)
+        drawing.via1("VSS", x, 1.00, m2_down=1.00 - frame.vss_y)
 
     # drains run up to the loads
     for net in ("ZN", "Z"):
@@ -103,7 +103,7 @@ def draw(template, name="ucml_buf"):
 
     # load sources up to the VDD rail
     for x in nx[0:boundary + 1:2]:
-        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, template.height)
+        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, frame.vdd_y)
 
     # gate bars above the NMOS row, one contact per group
     contacts = {"A": nx[pair // 2], "AN": nx[pair + pair // 2], "VBN": nx[boundary + tail // 2]}
@@ -119,13 +119,13 @@ def draw(template, name="ucml_buf"):
     drawing.shape("GatPoly", "VBP", left, PMOS_BAR[0], vbp_x + 0.15, PMOS_BAR[1])
     drawing.gate_contact("VBP", vbp_x, PMOS_GATE_Y)
     drawing.via1("VBP", vbp_x, PMOS_GATE_Y)
-    drawing.via2("VBP", vbp_x, frame.vbp_y)
+    frame.track_via(drawing, "VBP", vbp_x, frame.vbp_y)
     drawing.shape("Metal2", "VBP", vbp_x - 0.20, frame.vbp_y - 0.22, vbp_x + 0.20, frame.vbp_y + 0.18)
 
     # VBN: gate contact down to its Metal3 track
     vbn_x = contacts["VBN"]
     drawing.via1("VBN", vbn_x, NMOS_GATE_Y, m2_down=NMOS_GATE_Y - frame.vbn_y)
-    drawing.via2("VBN", vbn_x, frame.vbn_y)
+    frame.track_via(drawing, "VBN", vbn_x, frame.vbn_y)
 
     low, high = frame.true_y, frame.complement_y
 
@@ -152,12 +152,16 @@ def draw(template, name="ucml_buf"):
     for x in drains["Z"]:
         drawing.via1("Z", x, low)
     drawing.shape("Metal2", "Z", drains["Z"][0] - 0.145, low - 0.10, rise_x, low + 0.10)
-    drawing.via2("Z", rise_x, low)
+    frame.track_via(drawing, "Z", rise_x, low)
     for x in drains["ZN"]:
         drawing.via1("ZN", x, ZN_TRACK_Y)
     drawing.shape("Metal2", "ZN", drains["ZN"][0] - 0.145, ZN_TRACK_Y - 0.10, rise_x + 0.10, ZN_TRACK_Y + 0.10)
     drawing.shape("Metal2", "ZN", rise_x - 0.10, high, rise_x + 0.10, ZN_TRACK_Y + 0.10)
-    drawing.via2("ZN", rise_x, high)
+    frame.track_via(drawing, "ZN", rise_x, high)
+
+    # without data tracks the outputs keep their pins on the drains' Metal2
+    if not frame.tracks:
+        return drawing, width
 
     # Z and ZN cross the tail on Metal3 as a pair, on the data tracks' heights,
     # twisted twice so that each spends half its length beside each bias

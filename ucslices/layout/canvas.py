@@ -227,6 +227,8 @@ class Drawing:
 class BlockFrame:
     """Rails, straps, taps, wells and bias tracks of an MCML block."""
 
+    tracks = True
+
     def check_rows(self, canvas, nmos_top, pmos_bottom):
         """Device rows against the block's NWell edge, by the canvas's well rules."""
         if nmos_top + canvas._min_active_nwell_space > self.nwell_edge + 1e-6:
@@ -254,6 +256,8 @@ class BlockFrame:
         self.complement_y = template.track_y(data["complement"])
         self.data_width = data["width"]
         self.data_length = data["length"]
+        self.vss_y = 0.0
+        self.vdd_y = self.height
 
     def draw(self, drawing, width, psd_bottom, psd_top, stacks, vdd_stacks=None):
         """vdd_stacks, if given, places the VDD rail's stacks apart from the VSS rail's."""
@@ -290,6 +294,10 @@ class BlockFrame:
         drawing.pin("Metal3", "VBN", 0.0, self.vbn_y - half_track, width, self.vbn_y + half_track)
         drawing.pin("Metal3", "VBP", 0.0, self.vbp_y - half_track, width, self.vbp_y + half_track)
 
+    def track_via(self, drawing, net, x, y):
+        """Via2 from a net's Metal2 up to its Metal3 track at height y."""
+        drawing.via2(net, x, y)
+
     def feed_through(self, drawing, width, true_net, complement_net):
         """The differential feed-through pair on its Metal3 tracks, edge to edge."""
         half = self.track_width / 2
@@ -305,6 +313,8 @@ class BlockFrame:
 class TallFrame:
     """Rails, substrate taps, thick oxide and the VDDH island of an 18-track row cell."""
 
+    tracks = True
+
     def __init__(self, template):
         tall = template["tall"]
         if tall["middle_nwell_tie"] is not False:
@@ -315,6 +325,7 @@ class TallFrame:
                                 f"only 'island only' is drawn")
         self.template = template
         self.height = template.tall_height
+        self.top = self.height
         self.rail = template["rails"]["width"]
         self.tap = template["taps"]["width"]
         self.margin = tall["island_side_margin"]
@@ -418,6 +429,9 @@ class TallFrame:
             drawing.cut("Cont", "VDDH", round(start + index * pitch, 3), y)
         drawing.shape("Metal1", "VDDH", left + 0.02, y - 0.08, right - 0.02, y + 0.08)
         return (left, y - half, right, y + half)
+
+    def track_via(self, drawing, net, x, y):
+        drawing.via2(net, x, y)
 
     def vddh_drop(self, drawing, x, y):
         """Via1 at (x, y) and Metal2 to a Via2 on the VDDH track."""

@@ -1,0 +1,69 @@
+import klayout.db as kdb
+import pytest
+
+from ucslices import build
+from ucslices.errors import UcslicesError
+from ucslices.layout import lef
+
+CELLS = ["ucml_buf", "iso_lo", "ls_up"]
+
+
+@pytest.fixture(scope="module")
+def variants(tmp_path_factory):
+    root = tmp_path_factory.mktemp("variants") / "build"
+    for cell in CELLS:
+        build.build(cell, root=root, variant="min")
+    return root
+
+
+def test_variant_writes_only_its_own_views(variants):
+    names = sorted(path.relative_to(variants).as_posix() for path in variants.rglob("*") if path.is_file())
+    assert names == sorted(f"variants/{cell}_min.{kind}" for cell in CELLS for kind in ("cdl", "gds", "lef"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_outline_is_the_extent_of_the_drawing(variants, cell):
+    layout = kdb.Layout()
+    layout.read(str(variants / "variants" / f"{cell}_min.gds"))
+    top = layout.cell(f"{cell}_min")
+    boundary = kdb.Region(top.begin_shapes_rec(layout.layer(*lef.BOUNDARY))).bbox()
+    assert boundary.left == 0 and boundary.bottom == 0
+    assert boundary == top.bbox()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_variant_has_no_tracks_and_every_port_pinned(variants, cell):
+    # Metal3 is left only to a cell's own wiring, such as ucml_buf's AN hop
+    size, pins, obstructions = lef.read(variants / "variants" / f"{cell}_min.gds", f"{cell}_min")
+    module = build.generator(cell)
+    assert sorted(pins) == sorted(module.LEF_PORTS)
+    assert all(set(layers) <= {"Metal1", "Metal2"} for layers in pins.values())
+    assert all(shape.bbox().width() < size.width() / 2 for shape in obstructions["Metal3"])
+
+
+def test_variant_schematic_is_the_cells_own_under_its_name(variants):
+    text = (variants / "variants" / "ucml_buf_min.cdl").read_text()
+    own = (build.SCHEMATICS / "ucml_buf.cdl").read_text()
+    assert text.splitlines()[0].startswith("* ucml_buf_min:")
+    assert "python -m ucslices build ucml_buf --variant min" in text.splitlines()[0]
+    assert text.splitlines()[1:] == own.replace(".SUBCKT ucml_buf ", ".SUBCKT ucml_buf_min ").splitlines()
+
+
+def test_unknown_variant_fails(tmp_path):
+    with pytest.raises(UcslicesError, match="no variant 'max'"):
+        build.build("ucml_buf", root=tmp_path, variant="max")
+    assert not (tmp_path / "variants").exists()
+
+
+@pytest.mark.parametrize("text, error", [
+    (None, "cannot read the schematic"),
+    ("* no subcircuit\n", "found 0"),
+    (".SUBCKT ucml_buf A\n.ENDS\n.SUBCKT ucml_buf A\n.ENDS\n", "found 2"),
+    (".SUBCKT ucml_buffer A\n.ENDS\n", "found 0"),
+])
+def test_bad_schematic_fails(tmp_path, text, error):
+    path = tmp_path / "ucml_buf.cdl"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(UcslicesError, match=error):
+        build._renamed_schematic(path, "ucml_buf", "min")

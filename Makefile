@@ -4,6 +4,8 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 CELLS = ucml_buf ucml_buf2 ucml_dly ucml_xor2 iso_lo ls_up
+# cells whose minimum-rule variant is built and checked
+VARIANTS = ucml_buf ucml_buf2 iso_lo ls_up
 CORNERS = typ slow
 # the cells that char and verilog know, of those that are built
 CHARACTERISED = $(filter $(shell $(PYTHON) -m ucslices known),$(CELLS))
@@ -11,8 +13,8 @@ CONFIG = signoff/ucslices.toml
 EXTRA = signoff/ucslices-corners.toml
 TIMES = build/times.txt
 
-.PHONY: all build block slice extract density char hand verilog signoff check corners views test clean
-.PHONY: $(CELLS:%=build-%) $(CORNERS:%=char-%)
+.PHONY: all build variants area block slice extract density char hand verilog signoff check corners views test clean
+.PHONY: $(CELLS:%=build-%) $(VARIANTS:%=variant-%) $(CORNERS:%=char-%)
 
 all: check
 
@@ -21,6 +23,17 @@ build: $(CELLS:%=build-%)
 
 $(CELLS:%=build-%): build-%:
 	$(PYTHON) -m ucslices build $*
+
+# minimum-rule variants under build/variants, with their drc and lvs
+variants: $(VARIANTS:%=variant-%)
+	$(SIGNOFF) run signoff/variants.toml --only drc,lvs
+
+$(VARIANTS:%=variant-%): variant-%:
+	$(PYTHON) -m ucslices build $* --variant min
+
+# the table in doc/area.md, from the last runs of both configurations
+area:
+	$(PYTHON) -m ucslices area
 
 # echo block placed and routed by OpenROAD, build/block/echo.{odb,def,gds}
 block:
@@ -82,6 +95,7 @@ endef
 check:
 	@mkdir -p build; rm -f $(TIMES)
 	$(call stage,build)
+	$(call stage,variants)
 	$(call stage,block)
 	$(call stage,slice)
 	$(call stage,extract)

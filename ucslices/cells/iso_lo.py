@@ -105,12 +105,13 @@ def draw(template, frame=None):
         drawing.shape("Metal1", "VSS", RIGHT_X - 0.13, y - 0.08, width - 0.48, y + 0.08)
     drawing.shape("Metal1", "VSS", width - 0.64, 0.0, width - 0.48, ry[2] + 0.08)
 
-    # X: MN2/MN3 drain up on Metal2 to the PMOS drain strip, pin on the left
+    # X: MN2/MN3 drain up on Metal2 to the PMOS drain strip, pin on the left.
+    # A frame without tracks (the minimum-rule variant) gets no stub up to 6.40 um.
     drawing.via1("X", RIGHT_X, ry[1], m2_up=x_y - ry[1])
     drawing.shape("Metal1", "X", RIGHT_X - 0.145, ry[1] - 0.16, RIGHT_X + 0.145, ry[1] + 0.16)
     drawing.via1("X", RIGHT_X, x_y)
     drawing.shape("Metal1", "X", 0.90, x_y - 0.08, RIGHT_X + 0.145, x_y + 0.08)
-    drawing.shape("Metal1", "X", 0.90, x_y - 0.08, 1.30, 6.40)
+    drawing.shape("Metal1", "X", 0.90, x_y - 0.08, 1.30, 6.40 if frame.tracks else x_y + 0.08)
 
     # VDDH: MP1/MP2 source and the tie, both down to the track
     frame.vddh_drop(drawing, middle, vddh_y)

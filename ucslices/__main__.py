@@ -36,6 +36,12 @@ def main(argv=None):
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
+    area = commands.add_parser("area", help="the table of cell areas in doc/area.md, from signoff's reports")
+    area.add_argument("--report", default="build/signoff/ucslices/report.json", help="the cells' signoff report")
+    area.add_argument("--variants", default="build/signoff/variants/report.json",
+                      help="the minimum-rule variants' signoff report")
+    area.add_argument("--doc", default="doc/area.md", help="the document whose table is rewritten")
+
     headroom = commands.add_parser("headroom", help="Vds - Vdsat of every stacked device of the MCML gates")
     headroom.add_argument("--corner", required=True, help="corner of the limits files (typ, slow, fast, sf, fs)")
     headroom.add_argument("cells", nargs="*", help="cells to run (default: all that have a bench)")
@@ -79,6 +85,12 @@ def main(argv=None):
             print("\n".join(report))
             if failures:
                 raise UcslicesError("; ".join(failures))
+        elif args.command == "area":
+            from . import area
+            lines, without = area.run(args.report, args.variants, doc=args.doc)
+            print(f"wrote the table of {len(lines) - 4} cells in {args.doc}")
+            if without:
+                print(f"no minimum-rule variant yet: {', '.join(without)}")
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))

@@ -66,6 +66,8 @@ Every command writes only under `build/`.
 | Command | Writes |
 |---|---|
 | `python -m ucslices build CELL` | build/gds/CELL.gds, build/lef/CELL.lef |
+| `python -m ucslices build CELL --variant min` | build/variants/CELL_min.gds, .lef and .cdl, the cell's minimum-rule variant, as the Area document describes |
+| `python -m ucslices area` | the table of cell areas in doc/area.md, the one command that writes outside build/. It reads the area figures of the last runs of signoff/ucslices.toml and signoff/variants.toml, and stops when one is missing or its cell did not pass lvs |
 | `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, one ngspice session per cell |
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
 | `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
@@ -88,11 +90,15 @@ python -m ucslices --template my_template.toml build ucml_buf
 
 `doc/liberty.md` describes how the Liberty files of the row cells are characterised, and gives their main figures.
 
+The Area document gives every built cell's area beside that of its minimum-rule variant, the same circuit drawn without the slice template, and that of the kit's nearest cell, and says what the template costs in each.
+
 The Makefile splits `make check` into targets that can each be rerun alone:
 
 | Target | Runs |
 |---|---|
 | `build` | `python -m ucslices build CELL` for every cell in `CELLS`, one process each |
+| `variants` | the minimum-rule variant of every cell in `VARIANTS`, then `signoff run signoff/variants.toml --only drc,lvs` (about 36 s) |
+| `area` | `python -m ucslices area`, not part of `make check` |
 | `block` | `flow/echo.tcl` in OpenROAD, one thread |
 | `slice` | `python -m ucslices slice --lanes 1`, which runs `flow/slice.tcl` in OpenROAD, one thread |
 | `extract` | `signoff extract signoff/ucslices.toml` on the same cells |

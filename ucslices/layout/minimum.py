@@ -1,11 +1,4 @@
-"""Frames of the minimum-rule variants: a cell's own ties and wells, no slice template.
-
-A generator draws its devices and wiring as usual. These frames leave out the
-fixed row height, the shared rails, the Metal3 straps and tracks and the room
-kept for a neighbour's well. Ties, wells, implants and thick oxide are drawn
-only as far as the kit's rules ask around what the generator drew, and the
-build takes the extent of the drawing as the variant's outline.
-"""
+"""Frames of the minimum-rule variants, with a cell's own ties and wells and no slice template."""
 
 import math
 
@@ -23,11 +16,13 @@ RAIL_CLEARANCE = 0.22
 # half the height of a Via1's Metal1 pad, as Drawing.via1 draws it
 VIA1_PAD = 0.105
 
-# pSD past a substrate tie's Activ, and past a PMOS row's Activ. Cnt.g1 keeps
-# pSD 0.09 um off a contact on N+ Activ; PDKMaster has neither rule.
+# pSD past a substrate tie's Activ and short of an N+ tie's, as the template's
+# frames draw it, and past a PMOS row's Activ. Cnt.g1 keeps pSD 0.09 um off a
+# contact on N+ Activ, a rule that PDKMaster does not have.
 TIE_IMPLANT = 0.03
 CONT_IMPLANT_SPACE = 0.09
 PMOS_IMPLANT = prims["Activ"].min_implant_enclosure[0].max()
+CONT_ENCLOSURE = prims["Cont"].min_bottom_enclosure[0].max()
 
 # thick oxide past a device's Activ: the gate's own enclosure, the larger one
 OXIDE_ENCLOSURE = prims["hvmosgate"].min_gateoxide_enclosure.max()
@@ -59,7 +54,7 @@ def tie(drawing, net, left, right, y, height):
     half = height / 2
     drawing.shape("Activ", net, left, y - half, right, y + half)
     pitch = TAP_PITCH
-    count = int((right - left - 2 * 0.07 - CONT) / pitch + 1e-6) + 1
+    count = int((right - left - 2 * CONT_ENCLOSURE - CONT) / pitch + 1e-6) + 1
     if count < 1:
         raise UcslicesError(f"a {net} tie from {left:g} to {right:g} um holds no contact")
     first = round((left + right) / 2 - (count - 1) * pitch / 2, 3)
@@ -69,7 +64,10 @@ def tie(drawing, net, left, right, y, height):
 
 
 class MinBlockFrame(BlockFrame):
-    """An MCML block's ties and wells around its rows, with no rails, straps or tracks."""
+    """An MCML block's ties and wells around its rows, with no rails, straps or tracks.
+
+    The outline is the extent of the drawing, which the build takes after finish().
+    """
 
     tracks = False
 
@@ -79,6 +77,7 @@ class MinBlockFrame(BlockFrame):
         # until a via on it is a Metal1 space under that line.
         self.vss_y = _floor_grid(self.rail / 2 + RAIL_CLEARANCE - M1_SPACE - VIA1_PAD)
         self.vdd_y = None
+        self.stacks = []
 
     def draw(self, drawing, width, psd_bottom, psd_top, stacks, vdd_stacks=None):
         """The VDD tie goes over the PMOS row, so psd_top follows it and the argument is not read."""
@@ -123,7 +122,8 @@ class MinTallFrame(TallFrame):
     """A 3.3 V cell's VDDH island, ties and thick oxide, with no rails, margins or VDDH track.
 
     The substrate tie stays at the bottom edge, where the generators' VSS wiring
-    ends. A second tie goes over the island only if VSS reaches up to it.
+    ends. A second tie goes over the island only if VSS reaches up to it. Ties,
+    VDD and oxide are drawn by finish(), once the generator is done.
     """
 
     tracks = False
@@ -167,18 +167,20 @@ class MinTallFrame(TallFrame):
         devices = _span(_boxes(drawing, "Activ"))
         half_tap = self.tap / 2
 
-        # thick oxide over every device and the island's tie
-        oxide = (devices[0] - OXIDE_ENCLOSURE, devices[1] - OXIDE_ENCLOSURE,
-                 devices[2] + OXIDE_ENCLOSURE, devices[3] + OXIDE_ENCLOSURE)
-        if oxide[1] < half_tap + OXIDE_SPACE - 1e-6:
-            raise UcslicesError(f"thick oxide from {oxide[1]:g} um reaches the substrate tie at the bottom edge")
-        drawing.shape("ThickGateOx", None, *oxide)
-
         # substrate ties under the bottom edge and, where VSS reaches it, over the island
         heights = [0.0]
         if any(layer == "Metal1" and net == "VSS" and box[3] >= self.top - 1e-6
                for layer, net, box in drawing.boxes):
             heights.append(self.top)
+
+        # thick oxide over every device and the island's tie, clear of the substrate ties
+        oxide = (devices[0] - OXIDE_ENCLOSURE, devices[1] - OXIDE_ENCLOSURE,
+                 devices[2] + OXIDE_ENCLOSURE, devices[3] + OXIDE_ENCLOSURE)
+        if oxide[1] < half_tap + OXIDE_SPACE - 1e-6 or (
+                len(heights) > 1 and oxide[3] > self.top - half_tap - OXIDE_SPACE + 1e-6):
+            raise UcslicesError(f"thick oxide from {oxide[1]:g} to {oxide[3]:g} um reaches a substrate tie")
+        drawing.shape("ThickGateOx", None, *oxide)
+
         for y in heights:
             tie(drawing, "VSS", metal[0], metal[2], y, self.tap)
             drawing.shape("pSD", None, metal[0] - TIE_IMPLANT, y - half_tap - TIE_IMPLANT,

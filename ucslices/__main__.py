@@ -13,6 +13,8 @@ def main(argv=None):
 
     build = commands.add_parser("build", help="layout and LEF of one cell")
     build.add_argument("cell")
+    build.add_argument("--variant", choices=["min"], default=None,
+                       help="min: the minimum-rule variant, under build/variants/")
 
     char = commands.add_parser("char", help="characterise the built cells at one corner")
     char.add_argument("--corner", required=True, choices=["typ", "slow"])
@@ -33,6 +35,12 @@ def main(argv=None):
     balance.add_argument("--pending", default="signoff/pending", help="list of known misses (rows balance:CELL)")
 
     commands.add_parser("known", help="print the cells that char and verilog know")
+
+    area = commands.add_parser("area", help="the table of cell areas in doc/area.md, from signoff's reports")
+    area.add_argument("--report", default="build/signoff/ucslices/report.json", help="the cells' signoff report")
+    area.add_argument("--variants", default="build/signoff/variants/report.json",
+                      help="the minimum-rule variants' signoff report")
+    area.add_argument("--doc", default="doc/area.md", help="the document whose table is rewritten")
 
     headroom = commands.add_parser("headroom", help="Vds - Vdsat of every stacked device of the MCML gates")
     headroom.add_argument("--corner", required=True, help="corner of the limits files (typ, slow, fast, sf, fs)")
@@ -61,7 +69,7 @@ def main(argv=None):
     try:
         if args.command == "build":
             from .build import build
-            build(args.cell, template_path=args.template)
+            build(args.cell, template_path=args.template, variant=args.variant)
         elif args.command == "slice":
             from .slice import run
             run(args.lanes, template_path=args.template)
@@ -77,6 +85,12 @@ def main(argv=None):
             print("\n".join(report))
             if failures:
                 raise UcslicesError("; ".join(failures))
+        elif args.command == "area":
+            from . import area
+            lines, without = area.run(args.report, args.variants, doc=args.doc)
+            print(f"wrote the table of {len(lines) - 4} cells in {args.doc}")
+            if without:
+                print(f"no minimum-rule variant yet: {', '.join(without)}")
         elif args.command == "known":
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))

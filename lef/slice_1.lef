@@ -8,7 +8,7 @@ END UNITS
 MACRO slice_1
   FOREIGN slice_1 0 0 ;
   CLASS BLOCK ;
-  SIZE 117.6 BY 7.56 ;
+  SIZE 118.56 BY 7.56 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -62,7 +62,7 @@ MACRO slice_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  99.44 6.84 99.64 7.56 ;
+        RECT  101.96 6.84 102.16 7.56 ;
     END
   END ISO
   PIN POL
@@ -70,7 +70,7 @@ MACRO slice_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  80.96 6.84 81.16 7.56 ;
+        RECT  86 6.84 86.2 7.56 ;
     END
   END POL
   PIN POLN
@@ -78,7 +78,7 @@ MACRO slice_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  92.72 6.84 92.92 7.56 ;
+        RECT  99.44 6.84 99.64 7.56 ;
     END
   END POLN
   PIN Q
@@ -86,7 +86,7 @@ MACRO slice_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  98.6 6.84 98.8 7.56 ;
+        RECT  100.28 6.84 100.48 7.56 ;
     END
   END Q
   PIN QN
@@ -94,7 +94,7 @@ MACRO slice_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  100.28 6.84 100.48 7.56 ;
+        RECT  98.6 6.84 98.8 7.56 ;
     END
   END QN
   PIN SLOW
@@ -134,27 +134,27 @@ MACRO slice_1
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT  106.76 7.36 107.76 7.56 ;
-        RECT  106.76 0 107.76 0.2 ;
-        RECT  106.76 -0.22 107.76 7.78 ;
-        RECT  89.125 7.36 90.125 7.56 ;
-        RECT  89.125 0 90.125 0.2 ;
-        RECT  89.125 0 90.125 7.56 ;
-        RECT  68.875 7.36 69.875 7.56 ;
-        RECT  68.875 0 69.875 0.2 ;
-        RECT  68.875 0 69.875 7.56 ;
-        RECT  48.625 7.36 49.625 7.56 ;
-        RECT  48.625 0 49.625 0.2 ;
-        RECT  48.625 0 49.625 7.56 ;
-        RECT  28.375 7.36 29.375 7.56 ;
-        RECT  28.375 0 29.375 0.2 ;
-        RECT  28.375 0 29.375 7.56 ;
-        RECT  8.125 7.36 9.125 7.56 ;
-        RECT  8.125 0 9.125 0.2 ;
-        RECT  8.125 0 9.125 7.56 ;
+        RECT  107.72 7.36 108.72 7.56 ;
+        RECT  107.72 0 108.72 0.2 ;
+        RECT  107.72 -0.22 108.72 7.78 ;
+        RECT  89.98 7.36 90.98 7.56 ;
+        RECT  89.98 0 90.98 0.2 ;
+        RECT  89.98 0 90.98 7.56 ;
+        RECT  69.54 7.36 70.54 7.56 ;
+        RECT  69.54 0 70.54 0.2 ;
+        RECT  69.54 0 70.54 7.56 ;
+        RECT  49.1 7.36 50.1 7.56 ;
+        RECT  49.1 0 50.1 0.2 ;
+        RECT  49.1 0 50.1 7.56 ;
+        RECT  28.66 7.36 29.66 7.56 ;
+        RECT  28.66 0 29.66 0.2 ;
+        RECT  28.66 0 29.66 7.56 ;
+        RECT  8.22 7.36 9.22 7.56 ;
+        RECT  8.22 0 9.22 0.2 ;
+        RECT  8.22 0 9.22 7.56 ;
       LAYER Metal1 ;
-        RECT  117.44 7.34 117.6 7.78 ;
-        RECT  117.44 -0.22 117.6 0.22 ;
+        RECT  118.4 7.34 118.56 7.78 ;
+        RECT  118.4 -0.22 118.56 0.22 ;
     END
   END VSS
   PIN VDD
@@ -162,26 +162,26 @@ MACRO slice_1
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT  101.72 7.36 102.72 7.56 ;
-        RECT  101.72 0 102.72 0.2 ;
-        RECT  101.72 0 102.72 7.56 ;
-        RECT  91.125 7.36 92.125 7.56 ;
-        RECT  91.125 0 92.125 0.2 ;
-        RECT  91.125 0 92.125 7.56 ;
-        RECT  70.875 7.36 71.875 7.56 ;
-        RECT  70.875 0 71.875 0.2 ;
-        RECT  70.875 0 71.875 7.56 ;
-        RECT  50.625 7.36 51.625 7.56 ;
-        RECT  50.625 0 51.625 0.2 ;
-        RECT  50.625 0 51.625 7.56 ;
-        RECT  30.375 7.36 31.375 7.56 ;
-        RECT  30.375 0 31.375 0.2 ;
-        RECT  30.375 0 31.375 7.56 ;
-        RECT  10.125 7.36 11.125 7.56 ;
-        RECT  10.125 0 11.125 0.2 ;
-        RECT  10.125 0 11.125 7.56 ;
+        RECT  102.68 7.36 103.68 7.56 ;
+        RECT  102.68 0 103.68 0.2 ;
+        RECT  102.68 0 103.68 7.56 ;
+        RECT  91.98 7.36 92.98 7.56 ;
+        RECT  91.98 0 92.98 0.2 ;
+        RECT  91.98 0 92.98 7.56 ;
+        RECT  71.54 7.36 72.54 7.56 ;
+        RECT  71.54 0 72.54 0.2 ;
+        RECT  71.54 0 72.54 7.56 ;
+        RECT  51.1 7.36 52.1 7.56 ;
+        RECT  51.1 0 52.1 0.2 ;
+        RECT  51.1 0 52.1 7.56 ;
+        RECT  30.66 7.36 31.66 7.56 ;
+        RECT  30.66 0 31.66 0.2 ;
+        RECT  30.66 0 31.66 7.56 ;
+        RECT  10.22 7.36 11.22 7.56 ;
+        RECT  10.22 0 11.22 0.2 ;
+        RECT  10.22 0 11.22 7.56 ;
       LAYER Metal1 ;
-        RECT  117.44 3.56 117.6 4 ;
+        RECT  118.4 3.56 118.56 4 ;
     END
   END VDD
   PIN VDDH
@@ -189,22 +189,22 @@ MACRO slice_1
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT  113.48 7.36 114.48 7.56 ;
-        RECT  113.48 0 114.48 0.2 ;
-        RECT  113.48 0 114.48 7.56 ;
+        RECT  114.44 7.36 115.44 7.56 ;
+        RECT  114.44 0 115.44 0.2 ;
+        RECT  114.44 0 115.44 7.56 ;
       LAYER Metal3 ;
-        RECT  117.4 3.68 117.6 3.88 ;
+        RECT  118.36 3.68 118.56 3.88 ;
     END
   END VDDH
   OBS
     LAYER Metal1 ;
-     RECT  0 -0.22 117.6 7.78 ;
+     RECT  0 -0.22 118.56 7.78 ;
     LAYER Metal2 ;
-     RECT  0 -0.22 117.6 7.78 ;
+     RECT  0 -0.22 118.56 7.78 ;
     LAYER Metal3 ;
-     RECT  0 -0.22 117.6 7.78 ;
+     RECT  0 -0.22 118.56 7.78 ;
     LAYER Metal4 ;
-     RECT  0 -0.22 117.6 7.78 ;
+     RECT  0 -0.22 118.56 7.78 ;
   END
 END slice_1
 END LIBRARY

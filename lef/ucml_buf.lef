@@ -150,34 +150,34 @@ MACRO ucml_buf
       RECT 14.015 0.25 14.305 1.1 ;
       RECT 9.615 0.74 9.905 2.18 ;
       RECT 7.525 1.11 7.725 1.16 ;
-      RECT 13.505 1.11 13.705 1.16 ;
+      RECT 13.465 1.11 13.665 1.16 ;
       RECT 0.48 1.16 1.565 1.36 ;
       RECT 2.805 1.16 4.625 1.36 ;
       RECT 7.48 1.16 7.77 1.36 ;
-      RECT 13.46 1.16 13.75 1.36 ;
+      RECT 13.42 1.16 13.71 1.36 ;
       RECT 15.08 1.16 15.36 1.36 ;
       RECT 1.275 1.36 1.565 2.18 ;
       RECT 7.525 1.36 7.725 1.58 ;
-      RECT 13.505 1.36 13.705 1.58 ;
+      RECT 13.465 1.36 13.665 1.58 ;
       RECT 6.565 1.53 6.765 1.58 ;
-      RECT 12.545 1.53 12.745 1.58 ;
+      RECT 12.505 1.53 12.705 1.58 ;
       RECT 6.515 1.58 7.775 1.78 ;
-      RECT 12.495 1.58 13.755 1.78 ;
+      RECT 12.455 1.58 13.715 1.78 ;
       RECT 6.565 1.78 6.765 2 ;
       RECT 7.525 1.78 7.725 1.83 ;
-      RECT 12.545 1.78 12.745 2 ;
-      RECT 13.505 1.78 13.705 1.83 ;
+      RECT 12.505 1.78 12.705 2 ;
+      RECT 13.465 1.78 13.665 1.83 ;
       RECT 3.21 1.93 3.71 2 ;
       RECT 0.48 2 1.065 2.2 ;
       RECT 1.775 2 3.71 2.2 ;
       RECT 4.335 2 4.625 2.2 ;
       RECT 6.52 2 6.81 2.2 ;
-      RECT 12.5 2 12.79 2.2 ;
+      RECT 12.46 2 12.75 2.2 ;
       RECT 15.08 2 15.36 2.2 ;
       RECT 3.21 2.2 3.71 2.25 ;
       RECT 4.38 2.2 4.58 2.95 ;
       RECT 6.565 2.2 6.765 2.25 ;
-      RECT 12.545 2.2 12.745 2.25 ;
+      RECT 12.505 2.2 12.705 2.25 ;
       RECT 5.16 2.3 5.56 2.7 ;
       RECT 0.765 2.95 4.58 3.15 ;
       RECT 0.75 3.53 1.07 4.03 ;
@@ -192,18 +192,18 @@ MACRO ucml_buf
       RECT 14 3.53 14.32 4.03 ;
     LAYER Metal3 ;
       RECT 4.335 1.16 7.245 1.36 ;
-      RECT 7.48 1.16 13.225 1.36 ;
-      RECT 13.46 1.16 15.695 1.36 ;
+      RECT 7.48 1.16 13.185 1.36 ;
+      RECT 13.42 1.16 15.625 1.36 ;
       RECT 7.045 1.36 7.245 2 ;
-      RECT 13.025 1.36 13.225 2 ;
+      RECT 12.985 1.36 13.185 2 ;
       RECT 0.82 1.58 2.02 1.78 ;
       RECT 0.82 1.78 1.02 2 ;
       RECT 1.82 1.78 2.02 2 ;
       RECT 0.775 2 1.065 2.2 ;
       RECT 1.775 2 2.065 2.2 ;
       RECT 4.335 2 6.81 2.2 ;
-      RECT 7.045 2 12.79 2.2 ;
-      RECT 13.025 2 15.695 2.2 ;
+      RECT 7.045 2 12.75 2.2 ;
+      RECT 12.985 2 15.625 2.2 ;
   END
 END ucml_buf
 

@@ -209,34 +209,34 @@ MACRO ucml_buf2
       RECT 26.895 0.25 27.185 1.1 ;
       RECT 28.655 0.25 28.945 1.1 ;
       RECT 18.975 0.74 19.265 2.18 ;
-      RECT 13.86 1.11 14.06 1.16 ;
+      RECT 13.845 1.11 14.045 1.16 ;
       RECT 25.68 1.11 25.88 1.16 ;
       RECT 0.48 1.16 2.585 1.36 ;
       RECT 4.845 1.16 8.705 1.36 ;
-      RECT 13.815 1.16 14.105 1.36 ;
+      RECT 13.8 1.16 14.09 1.36 ;
       RECT 25.635 1.16 25.925 1.36 ;
       RECT 29.48 1.16 29.76 1.36 ;
       RECT 2.295 1.36 2.585 2.18 ;
-      RECT 13.86 1.36 14.06 1.58 ;
+      RECT 13.845 1.36 14.045 1.58 ;
       RECT 25.68 1.36 25.88 1.58 ;
-      RECT 12.9 1.53 13.1 1.58 ;
+      RECT 12.885 1.53 13.085 1.58 ;
       RECT 24.72 1.53 24.92 1.58 ;
-      RECT 12.85 1.58 14.11 1.78 ;
+      RECT 12.835 1.58 14.095 1.78 ;
       RECT 24.67 1.58 25.93 1.78 ;
-      RECT 12.9 1.78 13.1 2 ;
-      RECT 13.86 1.78 14.06 1.83 ;
+      RECT 12.885 1.78 13.085 2 ;
+      RECT 13.845 1.78 14.045 1.83 ;
       RECT 24.72 1.78 24.92 2 ;
       RECT 25.68 1.78 25.88 1.83 ;
       RECT 6.27 1.93 6.77 2 ;
       RECT 0.48 2 2.085 2.2 ;
       RECT 2.795 2 6.77 2.2 ;
       RECT 8.415 2 8.705 2.2 ;
-      RECT 12.855 2 13.145 2.2 ;
+      RECT 12.84 2 13.13 2.2 ;
       RECT 24.675 2 24.965 2.2 ;
       RECT 29.48 2 29.76 2.2 ;
       RECT 6.27 2.2 6.77 2.25 ;
       RECT 8.46 2.2 8.66 2.95 ;
-      RECT 12.9 2.2 13.1 2.25 ;
+      RECT 12.885 2.2 13.085 2.25 ;
       RECT 24.72 2.2 24.92 2.25 ;
       RECT 9.24 2.3 9.64 2.7 ;
       RECT 0.765 2.95 8.66 3.15 ;
@@ -261,19 +261,19 @@ MACRO ucml_buf2
       RECT 26.88 3.53 27.2 4.03 ;
       RECT 28.64 3.53 28.96 4.03 ;
     LAYER Metal3 ;
-      RECT 8.415 1.16 13.58 1.36 ;
-      RECT 13.815 1.16 25.4 1.36 ;
-      RECT 25.635 1.16 30.095 1.36 ;
-      RECT 13.38 1.36 13.58 2 ;
+      RECT 8.415 1.16 13.565 1.36 ;
+      RECT 13.8 1.16 25.4 1.36 ;
+      RECT 25.635 1.16 30.025 1.36 ;
+      RECT 13.365 1.36 13.565 2 ;
       RECT 25.2 1.36 25.4 2 ;
       RECT 1.84 1.58 3.04 1.78 ;
       RECT 1.84 1.78 2.04 2 ;
       RECT 2.84 1.78 3.04 2 ;
       RECT 1.795 2 2.085 2.2 ;
       RECT 2.795 2 3.085 2.2 ;
-      RECT 8.415 2 13.145 2.2 ;
-      RECT 13.38 2 24.965 2.2 ;
-      RECT 25.2 2 30.095 2.2 ;
+      RECT 8.415 2 13.13 2.2 ;
+      RECT 13.365 2 24.965 2.2 ;
+      RECT 25.2 2 30.025 2.2 ;
   END
 END ucml_buf2
 

@@ -1,9 +1,12 @@
 import klayout.db as kdb
 import pytest
 
-from ucslices import build
+from ucslices import build, template
+from ucslices.cells import ucml_xor2
 from ucslices.errors import UcslicesError
 from ucslices.layout import lef
+from ucslices.layout.canvas import BlockFrame, gate_contact_reach
+from ucslices.layout.minimum import MinBlockFrame
 
 CELLS = ["ucml_buf", "iso_lo", "ls_up"]
 
@@ -41,6 +44,35 @@ def test_variant_has_no_tracks_and_every_port_pinned(variants, cell):
     assert all(shape.bbox().width() < size.width() / 2 for shape in obstructions["Metal3"])
 
 
+def test_gate_contact_at_the_limit_passes_the_block_frame():
+    frame = BlockFrame(template.load())
+    frame.clear_gate_contact(frame.vss_y + frame.tap / 2 + gate_contact_reach())
+    # a contact's half and Cnt.e, or its pad's half and Gat.d
+    assert gate_contact_reach() == pytest.approx(0.22)
+
+
+def test_gate_contact_just_inside_the_limit_fails_the_block_frame():
+    frame = BlockFrame(template.load())
+    with pytest.raises(UcslicesError, match="too close to the VSS tie"):
+        frame.clear_gate_contact(frame.vss_y + frame.tap / 2 + gate_contact_reach() - 0.005)
+
+
+@pytest.mark.parametrize("heights", [(0.52, 0.90), (0.90, 0.52)])
+def test_minimum_frame_tie_goes_below_the_lowest_gate_contact(heights):
+    frame = MinBlockFrame(template.load())
+    assert frame.vss_y == pytest.approx(0.155)
+    for y in heights:
+        frame.clear_gate_contact(y)
+    assert frame.vss_y == pytest.approx(0.52 - gate_contact_reach() - frame.tap / 2)
+    assert frame.vss_y == pytest.approx(ucml_xor2.TAIL_GATE_Y - 0.37)
+
+
+def test_minimum_frame_tie_stays_under_a_high_gate_contact():
+    frame = MinBlockFrame(template.load())
+    frame.clear_gate_contact(0.90)
+    assert frame.vss_y == pytest.approx(0.155)
+
+
 def test_variant_schematic_is_the_cells_own_under_its_name(variants):
     text = (variants / "variants" / "ucml_buf_min.cdl").read_text()
     own = (build.SCHEMATICS / "ucml_buf.cdl").read_text()
@@ -67,3 +99,4 @@ def test_bad_schematic_fails(tmp_path, text, error):
         path.write_text(text)
     with pytest.raises(UcslicesError, match=error):
         build._renamed_schematic(path, "ucml_buf", "min")
+

@@ -17,6 +17,8 @@ prims = pdk.tech.primitives
 CONT = 0.16
 VIA = 0.19
 TAP_PITCH = 0.36
+# poly around a gate contact
+POLY_PAD = 0.07
 
 
 def flexcell_canvas(template, tall=False):
@@ -127,7 +129,7 @@ class Drawing:
     def gate_contact(self, net, x, y):
         """Poly pad with one contact and its Metal1 pad."""
         half = CONT / 2
-        self.shape("GatPoly", net, x - half - 0.07, y - half - 0.07, x + half + 0.07, y + half + 0.07)
+        self.shape("GatPoly", net, x - half - POLY_PAD, y - half - POLY_PAD, x + half + POLY_PAD, y + half + POLY_PAD)
         self.cut("Cont", net, x, y)
         # wide enough for the Metal1 minimum area and a Via1 on top
         self.shape("Metal1", net, x - 0.22, y - 0.105, x + 0.22, y + 0.105)
@@ -294,6 +296,12 @@ class BlockFrame:
         drawing.pin("Metal3", "VBN", 0.0, self.vbn_y - half_track, width, self.vbn_y + half_track)
         drawing.pin("Metal3", "VBP", 0.0, self.vbp_y - half_track, width, self.vbp_y + half_track)
 
+    def clear_gate_contact(self, y):
+        """Checks that a gate contact centred at height y under the NMOS row keeps the kit's spacing to the VSS tie."""
+        tie_top = self.vss_y + self.tap / 2
+        if y - gate_contact_reach() < tie_top - 1e-6:
+            raise UcslicesError(f"a gate contact at {y:g} um is too close to the VSS tie, which ends at {tie_top:g} um")
+
     def track_via(self, drawing, net, x, y):
         """Via2 from a net's Metal2 up to its Metal3 track at height y."""
         drawing.via2(net, x, y)
@@ -439,6 +447,12 @@ class TallFrame:
         drawing.via2("VDDH", x, self.vddh_y)
         low, high = sorted((y, self.vddh_y))
         drawing.shape("Metal2", "VDDH", x - 0.145, low - 0.105, x + 0.145, high + 0.105)
+
+
+def gate_contact_reach():
+    """How far below its centre a gate contact must stay clear of Activ: the
+    contact's own space to Activ, or its poly pad's."""
+    return max(CONT / 2 + _spacing("Cont", "Activ"), CONT / 2 + POLY_PAD + _spacing("Activ", "GatPoly"))
 
 
 def _spacing(first, second):

@@ -3,7 +3,7 @@
 import math
 
 from ..errors import UcslicesError
-from .canvas import CONT, TAP_PITCH, BlockFrame, TallFrame, _spacing, prims
+from .canvas import CONT, TAP_PITCH, BlockFrame, TallFrame, _spacing, gate_contact_reach, prims
 
 M1_SPACE = prims["Metal1"].min_space
 ACTIV_SPACE = prims["Activ"].min_space
@@ -105,6 +105,10 @@ class MinBlockFrame(BlockFrame):
                       self.vdd_y + half_tap + self.overhang)
         drawing.shape("pSD", None, pmos[0] - PMOS_IMPLANT, psd_bottom, pmos[2] + PMOS_IMPLANT,
                       self.vdd_y - half_tap - TIE_IMPLANT)
+
+    def clear_gate_contact(self, y):
+        """Lowers the VSS tie, if need be, to keep the kit's spacing to a gate contact centred at height y."""
+        self.vss_y = min(self.vss_y, _floor_grid(y - gate_contact_reach() - self.tap / 2))
 
     def track_via(self, drawing, net, x, y):
         """The net's pin, on the Metal2 where its via to the track would be."""

@@ -100,3 +100,24 @@ def test_bad_schematic_fails(tmp_path, text, error):
     with pytest.raises(UcslicesError, match=error):
         build._renamed_schematic(path, "ucml_buf", "min")
 
+
+@pytest.mark.parametrize("text, error", [
+    (".SUBCKT cell A FEED\n.ENDS\n", "no port FEEDN"),
+    (".SUBCKT cell A FEED FEEDN\nR1 A FEED 1k\n.ENDS\n", "FEED must be a bare port, but R1 uses it"),
+    (".SUBCKT cell A FEED FEEDN\nM1 FEEDN A A A nmos\n.ENDS\n", "FEEDN must be a bare port"),
+    (".SUBCKT cell A FEED FEEDN\nM1 A A\n+ A A nmos\n.ENDS\n", "a continued line"),
+])
+def test_schematic_that_uses_a_dropped_port_fails(tmp_path, text, error):
+    path = tmp_path / "cell.cdl"
+    path.write_text(text)
+    with pytest.raises(UcslicesError, match=error):
+        build._renamed_schematic(path, "cell", "min", ("FEED", "FEEDN"))
+
+
+def test_dropped_ports_leave_the_rest_alone(tmp_path):
+    path = tmp_path / "cell.cdl"
+    path.write_text("* cell: FEED crosses on Metal3\n.SUBCKT cell A FEED Y FEEDN\n*.PININFO A:I FEED:B Y:O FEEDN:B\n"
+                    "M1 Y A VSS VSS nmos w=1u\n.ENDS\n")
+    text = build._renamed_schematic(path, "cell", "min", ("FEED", "FEEDN"))
+    assert text.splitlines()[1:] == ["* cell: FEED crosses on Metal3", ".SUBCKT cell_min A Y", "*.PININFO A:I Y:O",
+                                     "M1 Y A VSS VSS nmos w=1u", ".ENDS"]

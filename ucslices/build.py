@@ -45,7 +45,9 @@ def _build_variant(cell, variant, module, template, root, schematics=SCHEMATICS)
     if variant not in VARIANTS:
         raise UcslicesError(f"no variant {variant!r} (variants: {', '.join(VARIANTS)})")
     name = f"{cell}_{variant}"
-    schematic = _renamed_schematic(schematics / f"{cell}.cdl", cell, variant)
+    dropped = tuple(getattr(module, "TRACK_PORTS", ()))
+    schematic = _renamed_schematic(schematics / f"{cell}.cdl", cell, variant, dropped)
+    ports = {port: kind for port, kind in module.LEF_PORTS.items() if port not in dropped}
 
     frame = (MinBlockFrame if module.BLOCK else MinTallFrame)(template)
     drawing, _ = module.draw(template, frame=frame)
@@ -55,15 +57,16 @@ def _build_variant(cell, variant, module, template, root, schematics=SCHEMATICS)
     gds_path, lef_path, cdl_path = (folder / f"{name}.{kind}" for kind in ("gds", "lef", "cdl"))
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        _write_pair(name, module, drawing, None, None, None, gds_path, lef_path, block=True)
+        _write_pair(name, module, drawing, None, None, None, gds_path, lef_path, block=True, ports=ports)
         cdl_path.write_text(schematic)
     except OSError as error:
         raise UcslicesError(f"{error.filename or root}: cannot write ({error.strerror})") from None
     return gds_path, lef_path, cdl_path
 
 
-def _renamed_schematic(path, cell, variant):
-    """The cell's own CDL with its subcircuit renamed to the variant's name."""
+def _renamed_schematic(path, cell, variant, dropped=()):
+    """The cell's own CDL with its subcircuit renamed to the variant's name,
+    less the ports in dropped, which no device may use."""
     name = f"{cell}_{variant}"
     try:
         text = path.read_text()
@@ -73,11 +76,37 @@ def _renamed_schematic(path, cell, variant):
     renamed, count = pattern.subn(rf"\g<1>{name}", text)
     if count != 1:
         raise UcslicesError(f"{path}: expected one .SUBCKT {cell}, found {count}")
-    return (f"* {name}: {cell} as in {path.parent.name}/{path.name}, written by "
-            f"python -m ucslices build {cell} --variant {variant}\n" + renamed)
+    header = f"* {name}: {cell} as in {path.parent.name}/{path.name}"
+    if dropped:
+        renamed = _without_ports(renamed, dropped, path)
+        header += f" without {' and '.join(dropped)}"
+    return f"{header}, written by python -m ucslices build {cell} --variant {variant}\n" + renamed
 
 
-def _write_pair(cell, module, drawing, width, height, site, gds_path, lef_path, block=None):
+def _without_ports(text, dropped, path):
+    """text with the ports in dropped taken off its .SUBCKT and *.PININFO lines."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*") and words[0].upper() != "*.PININFO":
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            missing = [port for port in dropped if port not in words[2:]]
+            if missing:
+                raise UcslicesError(f"{path}: the subcircuit has no port {', '.join(missing)}")
+            lines[index] = " ".join(word for word in words if word not in dropped)
+        elif keyword == "*.PININFO":
+            lines[index] = " ".join(word for word in words if word.split(":")[0] not in dropped)
+        elif keyword.startswith("+"):
+            raise UcslicesError(f"{path}: a continued line, which cannot be checked for {', '.join(dropped)}")
+        elif set(words) & set(dropped):
+            used = sorted(set(words) & set(dropped))
+            raise UcslicesError(f"{path}: {', '.join(used)} must be a bare port, but {words[0]} uses it")
+    return "\n".join(lines)
+
+
+def _write_pair(cell, module, drawing, width, height, site, gds_path, lef_path, block=None, ports=None):
     # Both views are written beside their targets and renamed only when both
     # exist, so a failed build keeps the old pair.
     gds_part = gds_path.with_name(f".{cell}.gds.part")
@@ -85,7 +114,7 @@ def _write_pair(cell, module, drawing, width, height, site, gds_path, lef_path, 
     block = module.BLOCK if block is None else block
     try:
         gds.write(drawing, width, height, gds_part, name=cell)
-        lef.write(gds_part, lef_part, cell, module.LEF_PORTS, block=block, site=site)
+        lef.write(gds_part, lef_part, cell, module.LEF_PORTS if ports is None else ports, block=block, site=site)
         os.replace(gds_part, gds_path)
         try:
             os.replace(lef_part, lef_path)

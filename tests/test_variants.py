@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
@@ -9,22 +11,24 @@ from ucslices.layout.canvas import BlockFrame, gate_contact_reach
 from ucslices.layout.minimum import MinBlockFrame
 
 CELLS = ["ucml_buf", "iso_lo", "ls_up"]
+TWISTED = ["ucml_xor2"]
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def variants(tmp_path_factory):
     root = tmp_path_factory.mktemp("variants") / "build"
-    for cell in CELLS:
+    for cell in CELLS + TWISTED:
         build.build(cell, root=root, variant="min")
     return root
 
 
 def test_variant_writes_only_its_own_views(variants):
     names = sorted(path.relative_to(variants).as_posix() for path in variants.rglob("*") if path.is_file())
-    assert names == sorted(f"variants/{cell}_min.{kind}" for cell in CELLS for kind in ("cdl", "gds", "lef"))
+    assert names == sorted(f"variants/{cell}_min.{kind}" for cell in CELLS + TWISTED for kind in ("cdl", "gds", "lef"))
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", CELLS + TWISTED)
 def test_outline_is_the_extent_of_the_drawing(variants, cell):
     layout = kdb.Layout()
     layout.read(str(variants / "variants" / f"{cell}_min.gds"))
@@ -42,6 +46,53 @@ def test_variant_has_no_tracks_and_every_port_pinned(variants, cell):
     assert sorted(pins) == sorted(module.LEF_PORTS)
     assert all(set(layers) <= {"Metal1", "Metal2"} for layers in pins.values())
     assert all(shape.bbox().width() < size.width() / 2 for shape in obstructions["Metal3"])
+
+
+@pytest.mark.parametrize("cell", TWISTED)
+def test_routed_variant_has_no_tracks_and_its_own_ports_pinned(variants, cell):
+    # tracks and straps run edge to edge, and the cell's own Metal3 stays clear of both sides
+    size, pins, obstructions = lef.read(variants / "variants" / f"{cell}_min.gds", f"{cell}_min")
+    module = build.generator(cell)
+    ports = [port for port in module.LEF_PORTS if port not in getattr(module, "TRACK_PORTS", ())]
+    assert sorted(pins) == sorted(ports)
+    assert all(set(layers) <= {"Metal1", "Metal2"} for layers in pins.values())
+    space = 210
+    assert all(shape.bbox().left >= size.left + space and shape.bbox().right <= size.right - space
+               for shape in obstructions["Metal3"])
+
+
+def test_xor2_variant_leaves_out_the_feed_through(variants):
+    text = (variants / "variants" / "ucml_xor2_min.cdl").read_text()
+    own = (build.SCHEMATICS / "ucml_xor2.cdl").read_text()
+    lines = text.splitlines()
+    assert "without FEED and FEEDN" in lines[0]
+    assert ".SUBCKT ucml_xor2_min A AN B BN Z ZN VBN VBP VDD VSS" in lines
+    assert "*.PININFO A:I AN:I B:I BN:I Z:O ZN:O VBN:I VBP:I VDD:B VSS:B" in lines
+    devices = [line for line in own.splitlines() if line[:1] in ("M", "m")]
+    assert devices and [line for line in lines if line[:1] in ("M", "m")] == devices
+    lef_text = (variants / "variants" / "ucml_xor2_min.lef").read_text()
+    assert "FEED" not in lef_text
+
+
+def test_xor2_variant_tie_clears_the_tail_gate_contact(variants):
+    # Cnt.e (0.14 um) and Gat.d (0.07 um) from the tail's gate contact under the row to the tie, in nm
+    layout = kdb.Layout()
+    layout.read(str(variants / "variants" / "ucml_xor2_min.gds"))
+    top = layout.top_cell()
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(5, 0))).merged()
+    contacts = kdb.Region(top.begin_shapes_rec(layout.layer(6, 0)))
+    tie = min((polygon.bbox() for polygon in activ.each()), key=lambda box: box.bottom)
+    contact = min((polygon.bbox() for polygon in (contacts & poly).each()), key=lambda box: box.bottom)
+    pad = next(polygon.bbox() for polygon in poly.each() if polygon.bbox().contains(contact.center()))
+    assert contact.bottom - tie.top == 140
+    assert pad.bottom - tie.top >= 70
+
+
+@pytest.mark.parametrize("cell", TWISTED)
+def test_normal_build_keeps_its_committed_lef(tmp_path, cell):
+    _, lef_path = build.build(cell, root=tmp_path)
+    assert lef_path.read_text() == (ROOT / "lef" / f"{cell}.lef").read_text()
 
 
 def test_gate_contact_at_the_limit_passes_the_block_frame():

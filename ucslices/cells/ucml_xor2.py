@@ -19,6 +19,9 @@ LEF_PORTS = {
     "FEED": ("INOUT", "SIGNAL"),
     "FEEDN": ("INOUT", "SIGNAL"),
 }
+# FEED and FEEDN are only the frame's feed-through tracks, so a variant
+# drawn without tracks has neither.
+TRACK_PORTS = ("FEED", "FEEDN")
 
 # finger widths and lengths; totals match cells/ucml_xor2.cdl
 NMOS_W, PAIR_L, SWITCH_L, TAIL_L = 1.0, 0.13, 0.13, 0.5
@@ -93,8 +96,8 @@ def _string(name, diffusions, plan):
     return gates, lengths, groups
 
 
-def draw(template):
-    frame = BlockFrame(template)
+def draw(template, frame=None):
+    frame = BlockFrame(template) if frame is None else frame
     drawing = Drawing("ucml_xor2", template, PORTS)
     low, high = frame.feed_true_y, frame.feed_complement_y
     pitch = frame.track_width + prims["Metal3"].min_space
@@ -142,6 +145,7 @@ def draw(template):
     # The VDD rail's stacks stay beyond both ends of Z's Metal2 line, whose
     # Metal2 would come too near theirs.
     stacks = sorted(round(x, 3) for x in z_p + zn_p + z_m + zn_m + vss)
+    frame.clear_gate_contact(TAIL_GATE_Y)
     frame.draw(drawing, width, psd_bottom=frame.nwell_edge, psd_top=template.height - 0.18, stacks=stacks,
                vdd_stacks=[px[0], mx[-1]])
 
@@ -154,7 +158,7 @@ def draw(template):
 
     # tail sources straight down to the VSS rail
     for x in vss:
-        drawing.shape("Metal1", "VSS", x - 0.08, 0.0, x + 0.08, nmos_bottom + 0.05)
+        drawing.shape("Metal1", "VSS", x - 0.08, frame.vss_y, x + 0.08, nmos_bottom + 0.05)
 
     # tail node up to its bus over the row
     t_columns = columns(mx, MAIN, "T")
@@ -171,7 +175,7 @@ def draw(template):
 
     # load sources up to the VDD rail
     for x in px[0::2]:
-        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, template.height)
+        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, frame.vdd_y)
 
     # gate bars: AN on each pair, one contact each on a source between its drains
     bars = {}
@@ -213,7 +217,7 @@ def draw(template):
         raise UcslicesError("ucml_xor2: the VBN contact must sit below a tail-node diffusion")
     drawing.gate_contact("VBN", vbn_x, TAIL_GATE_Y)
     drawing.via1("VBN", vbn_x, TAIL_GATE_Y, m2_up=frame.vbn_y - TAIL_GATE_Y)
-    drawing.via2("VBN", vbn_x, frame.vbn_y)
+    frame.track_via(drawing, "VBN", vbn_x, frame.vbn_y)
 
     # One bar under both loads, contact between the Z and ZN loads. AN's line
     # passes under it, so the contact goes straight up to the VBP track, and
@@ -224,7 +228,7 @@ def draw(template):
     drawing.shape("GatPoly", "VBP", left, PMOS_BAR[0], right, PMOS_BAR[1])
     drawing.gate_contact("VBP", vbp_x, PMOS_GATE_Y)
     drawing.via1("VBP", vbp_x, frame.vbp_y)
-    drawing.via2("VBP", vbp_x, frame.vbp_y)
+    frame.track_via(drawing, "VBP", vbp_x, frame.vbp_y)
     drawing.shape("Metal2", "VBP", vbp_x - 0.145, frame.vbp_y - 0.10, vbp_x + 0.145, frame.vbp_y + 0.40)
 
     # A: in on the true track, up to its line over the S2 pair
@@ -248,6 +252,14 @@ def draw(template):
         drawing.shape("Metal1", "ZN", x - 0.08, JUMPER[1] - 0.05, x + 0.08, ZN_Y + 0.08)
         drawing.via1("ZN", x, ZN_Y)
     drawing.shape("Metal2", "ZN", zn_p[0] - 0.145, ZN_Y - 0.10, zn_m[-1] + 0.145, ZN_Y + 0.10)
+
+    # Without data tracks the outputs keep their pins on the Metal2 that joins
+    # both pairs, and with no feed-through S2's line runs straight.
+    if not frame.tracks:
+        drawing.pin("Metal2", "Z", z_p[-1] - 0.145, Z_LINE_Y - 0.10, z_m[-1] + 0.145, Z_LINE_Y + 0.10)
+        drawing.pin("Metal2", "ZN", zn_p[0] - 0.145, ZN_Y - 0.10, zn_m[-1] + 0.145, ZN_Y + 0.10)
+        _s2_line(drawing, [(px[-1], S2_LINE_Y), (columns(mx, MAIN, "S2", bn_first)[0], S2_LINE_Y)])
+        return drawing, width
 
     # right edge: Z drops left of the BN pin, ZN right of it
     z_drop = round(bn_pin - 0.145 - CLEAR - 0.10 - 0.30, 3)
@@ -282,11 +294,16 @@ def draw(template):
             points += [(x - reach, S2_LINE_Y), (x - reach, S2_STEP_Y),
                        (x + reach, S2_STEP_Y), (x + reach, S2_LINE_Y)]
     points.append((s2_end, S2_LINE_Y))
-    for x in (px[-1], s2_end):
-        drawing.via1_stub("S2", x, S2_LINE_Y, m1_along_y=True)
-    drawing.metal2_line("S2", points)
+    _s2_line(drawing, points)
 
     return drawing, width
+
+
+def _s2_line(drawing, points):
+    """S2's Metal2 line through points, with a via at each end."""
+    for x in (points[0][0], points[-1][0]):
+        drawing.via1_stub("S2", x, S2_LINE_Y, m1_along_y=True)
+    drawing.metal2_line("S2", points)
 
 
 def _twist_places(width, rung_keep_out, step_keep_out, s2_end):

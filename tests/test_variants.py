@@ -11,7 +11,8 @@ from ucslices.layout.canvas import BlockFrame, gate_contact_reach
 from ucslices.layout.minimum import MinBlockFrame
 
 CELLS = ["ucml_buf", "iso_lo", "ls_up"]
-TWISTED = ["ucml_xor2"]
+# ucml_dly's own Metal3 crosses most of the cell
+TWISTED = ["ucml_xor2", "ucml_dly"]
 ROOT = Path(__file__).resolve().parents[1]
 
 

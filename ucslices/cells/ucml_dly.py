@@ -76,8 +76,8 @@ HOP = 0.46
 SPACE = 0.21
 
 
-def draw(template):
-    frame = BlockFrame(template)
+def draw(template, frame=None):
+    frame = BlockFrame(template) if frame is None else frame
     drawing = Drawing("ucml_dly", template, PORTS)
     height = template.height
     true_y, complement_y = frame.true_y, frame.complement_y
@@ -130,7 +130,7 @@ def draw(template):
     frame.draw(drawing, width, psd_bottom=frame.nwell_edge, psd_top=height - 0.18,
                stacks=[round(x, 3) for x in jumps])
     for x in jumps:
-        drawing.via1("VSS", x, JUMP_Y, m2_down=JUMP_Y)
+        drawing.via1("VSS", x, JUMP_Y, m2_down=JUMP_Y - frame.vss_y)
 
     # common nodes on the Metal1 bus under each string
     wires.bus("TM", g[0::2])
@@ -141,7 +141,7 @@ def draw(template):
 
     # load sources up to the VDD rail
     for x in (g[0], g[2], g[8], g[10]) + tuple(f[0::2]):
-        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, height)
+        drawing.shape("Metal1", "VDD", x - 0.08, pmos_bottom + 0.12, x + 0.08, frame.vdd_y)
 
     # drains up to their loads
     wires.drain("M", g[1])
@@ -167,11 +167,15 @@ def draw(template):
 
     # Both inputs rise to their tracks at AN's first stage contact and leave
     # them at A's fast pair contact, so that A and AN run alike on Metal3.
-    # AN then reaches its own contact on Metal2.
+    # AN then reaches its own contact on Metal2. Without data tracks, each
+    # input's pin is the least Metal2 left of its rise.
     an_x = first.end_contact("AN", left=True)
     for net, y in (("A", true_y), ("AN", complement_y)):
-        drawing.shape("Metal2", net, 0.0, y - 0.10, an_x + 0.145, y + 0.10)
-        frame.data_pin(drawing, net, "left", y, width)
+        if frame.tracks:
+            drawing.shape("Metal2", net, 0.0, y - 0.10, an_x + 0.145, y + 0.10)
+            frame.data_pin(drawing, net, "left", y, width)
+        else:
+            drawing.pin("Metal2", net, an_x + 0.145 - PIN_M2, y - 0.10, an_x + 0.145, y + 0.10)
         drawing.via2(net, an_x, y)
     drawing.via1("AN", an_x, NMOS_GATE_Y)
     a_x = first.end_contact("A", left=False)
@@ -184,14 +188,18 @@ def draw(template):
     drawing.shape("Metal2", "AN", f[6] - 0.145, true_y - 0.10, f[6] + 0.145, NMOS_GATE_Y + 0.10)
 
     # Both outputs rise to their tracks at Z's outer drain, ZN from its Metal2
-    # line, and come down to the pins at the right edge.
-    wires.stack("Z", f[7], true_y)
-    drawing.via2("ZN", f[7], complement_y)
+    # line, and come down to the pins at the right edge. Without data tracks
+    # their pins stay where they would rise.
+    drawing.via1_stub("Z", f[7], true_y, m1_along_y=True)
+    frame.track_via(drawing, "Z", f[7], true_y)
+    drawing.shape("Metal2", "Z", f[7] - 0.145, true_y - 0.40, f[7] + 0.145, true_y + 0.10)
+    frame.track_via(drawing, "ZN", f[7], complement_y)
     drawing.shape("Metal2", "ZN", f[7] - 0.145, complement_y - 0.10, f[7] + 0.145, LOW_Y + 0.10)
-    for net, y in (("Z", true_y), ("ZN", complement_y)):
-        drawing.via2(net, width - 0.29, y)
-        drawing.shape("Metal2", net, width - PIN_M2, y - 0.10, width, y + 0.10)
-        frame.data_pin(drawing, net, "right", y, width)
+    if frame.tracks:
+        for net, y in (("Z", true_y), ("ZN", complement_y)):
+            drawing.via2(net, width - 0.29, y)
+            drawing.shape("Metal2", net, width - PIN_M2, y - 0.10, width, y + 0.10)
+            frame.data_pin(drawing, net, "right", y, width)
 
     # M: from its drain up to the middle track, and down to the second stage's contact
     wires.stack("M", g[1], middle_y)
@@ -220,10 +228,12 @@ def draw(template):
     drawing.shape("Metal3", "CF", switched[0] - 0.145, top_y - 0.10, switched[-1] + 0.145, top_y + 0.10)
 
     # tail bias: one contact a string, down to the VBN track
+    vbn_columns = []
     for group, index in ((first, 4), (half_one, 6), (half_two, 6)):
         x = group.contact("VBN", index)
         drawing.via1("VBN", x, NMOS_GATE_Y, m2_down=NMOS_GATE_Y - frame.vbn_y)
-        drawing.via2("VBN", x, frame.vbn_y)
+        frame.track_via(drawing, "VBN", x, frame.vbn_y)
+        vbn_columns.append(x)
 
     # controls: a contact at each end of the half tails, with its Metal2 pin
     for group, net, left in ((half_one, "FAST", True), (half_one, "FASTN", False),
@@ -237,8 +247,17 @@ def draw(template):
         group.bars()
 
     # load bias: one bar over each load group, contact where no drain passes
-    wires.load_bar(load_m + load_mn, g[6], frame.vbp_y)
-    wires.load_bar(load_out, round(f[8] + END, 3), frame.vbp_y)
+    vbp_columns = [g[6], round(f[8] + END, 3)]
+    wires.load_bar(load_m + load_mn, vbp_columns[0], frame.vbp_y)
+    wires.load_bar(load_out, vbp_columns[1], frame.vbp_y)
+
+    # Without the bias tracks each bias joins its contacts on a Metal3 line of
+    # its own, at its track's height.
+    if not frame.tracks:
+        for net, xs, y in (("VBN", vbn_columns, frame.vbn_y), ("VBP", vbp_columns, frame.vbp_y)):
+            for x in xs:
+                drawing.via2(net, x, y)
+            _run(drawing, net, xs[0] - 0.145, xs[-1] + 0.145, y)
 
     # the twists, where their Metal2 and Metal3 clear everything drawn so far
     low, high = true_y, complement_y
@@ -252,18 +271,22 @@ def draw(template):
                     middle_y, [a_reach])
     if inputs is None:
         raise UcslicesError("ucml_dly: no room for the twist of the input pair")
-    span = OUTPUT_SHARE * (output_end - output_start)
-    first_twist = _place(drawing, output_start + (output_end - output_start - span) / 2, "Z", "ZN", "CS", low,
-                         high, middle_y)
-    second_twist = None
-    if first_twist is not None:
-        second_twist = _place(drawing, first_twist[0] + span, "ZN", "Z", "CS", low, high, middle_y,
-                              _twist_shapes(*first_twist, "Z", "ZN", "CS", low, high, middle_y))
-    if second_twist is None:
-        raise UcslicesError("ucml_dly: no room for both twists of the output pair")
-    t, u, v = inputs[0], first_twist[0], second_twist[0]
-    if not (g[1] + HOP < t < s[6] - HOP and cs_columns[0] + HOP < u < v < cs_columns[-1] - HOP):
+    t = inputs[0]
+    if not g[1] + HOP < t < s[6] - HOP:
         raise UcslicesError("ucml_dly: a twist lies outside the run of the net on its middle track")
+    if frame.tracks:
+        span = OUTPUT_SHARE * (output_end - output_start)
+        first_twist = _place(drawing, output_start + (output_end - output_start - span) / 2, "Z", "ZN", "CS", low,
+                             high, middle_y)
+        second_twist = None
+        if first_twist is not None:
+            second_twist = _place(drawing, first_twist[0] + span, "ZN", "Z", "CS", low, high, middle_y,
+                                  _twist_shapes(*first_twist, "Z", "ZN", "CS", low, high, middle_y))
+        if second_twist is None:
+            raise UcslicesError("ucml_dly: no room for both twists of the output pair")
+        u, v = first_twist[0], second_twist[0]
+        if not cs_columns[0] + HOP < u < v < cs_columns[-1] - HOP:
+            raise UcslicesError("ucml_dly: a twist lies outside the run of the net on its middle track")
 
     # A/AN: A up to the complement track, AN down to the true track
     _twist(drawing, *inputs, "A", "AN", "M", low, high, middle_y)
@@ -285,6 +308,11 @@ def draw(template):
         drawing.shape("Metal2", "A", *a_reach[2])
     else:
         raise UcslicesError("ucml_dly: A's first stage contact is not under A's high track or its rung")
+
+    # without data tracks the outputs keep their pins where they rise, and CS runs whole
+    if not frame.tracks:
+        _run(drawing, "CS", cs_columns[0] - 0.145, cs_columns[-1] + 0.145, middle_y)
+        return drawing, width
 
     # Z/ZN: Z up and back down, ZN down and back up
     _twist(drawing, *first_twist, "Z", "ZN", "CS", low, high, middle_y)
@@ -476,5 +504,5 @@ class Wires:
         self.drawing.shape("GatPoly", "VBP", left, PMOS_BAR[0], right, PMOS_BAR[1])
         self.drawing.gate_contact("VBP", contact_x, PMOS_GATE_Y)
         self.drawing.via1("VBP", contact_x, PMOS_GATE_Y)
-        self.drawing.via2("VBP", contact_x, vbp_y)
+        self.frame.track_via(self.drawing, "VBP", contact_x, vbp_y)
         self.drawing.shape("Metal2", "VBP", contact_x - 0.20, vbp_y - 0.10, contact_x + 0.20, vbp_y + 0.28)

@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 OPENROAD ?= openroad
 CELLS = ucml_buf ucml_buf2 ucml_dly ucml_xor2 iso_lo ls_up
 # cells whose minimum-rule variant is built and checked
-VARIANTS = ucml_buf ucml_buf2 iso_lo ls_up
+VARIANTS = ucml_buf ucml_buf2 ucml_xor2 ucml_dly iso_lo ls_up
 CORNERS = typ slow
 # the cells that char and verilog know, of those that are built
 CHARACTERISED = $(filter $(shell $(PYTHON) -m ucslices known),$(CELLS))

@@ -99,7 +99,7 @@ The Makefile splits `make check` into targets that can each be rerun alone:
 | Target | Runs |
 |---|---|
 | `build` | `python -m ucslices build CELL` for every cell in `CELLS`, one process each |
-| `variants` | the minimum-rule variant of every cell in `VARIANTS`, then `signoff run signoff/variants.toml --only drc,lvs` (about 36 s) |
+| `variants` | the minimum-rule variant of every cell in `VARIANTS`, then `signoff run signoff/variants.toml --only drc,lvs` (about 35 s with `-j2`) |
 | `area` | `python -m ucslices area`, not part of `make check` |
 | `block` | `flow/echo.tcl` in OpenROAD, one thread |
 | `slice` | `python -m ucslices slice --lanes 1`, which runs `flow/slice.tcl` in OpenROAD, one thread |

@@ -3,7 +3,7 @@
 
 Every cell is drawn on the slice template, a row of 3.78 um (7.56 um for the 3.3 V cells) with its supply rails on the top and bottom edges. The MCML blocks also carry Metal3 straps over both rails, the VBN and VBP tracks and their data pins at fixed heights, and the row cells keep room at their sides for a kit neighbour's NWell. That is what lets a lane tile by abutment and the row cells share rows with the kit's cells, and it costs area.
 
-To see how much, each generator also draws a minimum-rule variant of its cell (CELL_min). It has the same devices, schematic and ports, and the generator places and wires them as it always does. The frame it is handed has no fixed height, no rails, straps or tracks and no room for neighbours. It draws the ties, wells, implants and thick oxide only as far as the kit's rules ask around what the generator drew, the pins stay wherever they fall on Metal1 and Metal2, and the outline is the extent of the drawing. Both wells are tied inside every variant.
+To see how much, each generator also draws a minimum-rule variant of its cell (CELL_min). It has the same devices, schematic and ports, and the generator places and wires them as it always does. The one exception is ucml_xor2's feed-through (FEED and FEEDN), which exists only as the frame's Metal3 tracks and is left out. The frame it is handed has no fixed height, no rails, straps or tracks and no room for neighbours. It draws the ties, wells, implants and thick oxide only as far as the kit's rules ask around what the generator drew, the pins stay wherever they fall on Metal1 and Metal2, and the outline is the extent of the drawing. Both wells are tied inside every variant.
 
 ```
 python -m ucslices build CELL --variant min    # build/variants/CELL_min.gds, .lef and .cdl
@@ -11,7 +11,7 @@ make variants                                  # every variant, then signoff run
 make area                                      # the table below, from the last run of each configuration
 ```
 
-`make variants` takes about 36 s (four variants, two builds at a time), so it is a stage of `make check`. The CDL of a variant is the cell's own, with the subcircuit renamed.
+`make -j2 variants` took 32 s and 39 s in two runs for the six variants, so it is a stage of `make check`. The CDL of a variant is the cell's own, with the subcircuit renamed, and for ucml_xor2 without FEED and FEEDN. They connect no device and the variant has no metal for them, while signoff's lvs wants every port of the schematic labelled on metal (`signoff help drawn`), so they are not kept as pins either.
 
 ## Figures
 
@@ -22,16 +22,16 @@ signoff's area figure is lvs's. For a row cell it is the LEF outline, so the rai
 |---|---|---|---|---|---|---|---|
 | ucml_buf | 73.28 | 64.10 | 9.18 | sg13g2_buf_1 | 7.26 | 10.1 |  |
 | ucml_buf2 | 137.93 | 125.51 | 12.42 | sg13g2_buf_1 | 7.26 | 19.0 |  |
-| ucml_xor2 | 131.47 | not built yet |  | sg13g2_xor2_1 | 14.52 | 9.1 |  |
-| ucml_dly | 191.81 | not built yet |  | sg13g2_dlygate4sd3_1 | 16.33 | 11.7 |  |
+| ucml_xor2 | 135.78 | 124.15 | 11.63 | sg13g2_xor2_1 | 14.52 | 9.4 |  |
+| ucml_dly | 191.81 | 170.04 | 21.77 | sg13g2_dlygate4sd3_1 | 16.33 | 11.7 |  |
 | iso_lo | 47.17 | 32.79 | 14.38 | sg13g2_nor2b_1 | 9.07 | 5.2 |  |
 | ls_up | 54.43 | 52.63 | 1.80 | sg13g2_LevelUp | 95.19 | 0.6 | 50 |
-| slice_1 | 954.50 | none, tiled |  |  |  |  | 900 |
+| slice_1 | 962.28 | none, tiled |  |  |  |  | 900 |
 
 Areas are signoff's CELL.area_um2 from the last `signoff run signoff/ucslices.toml` (build/signoff/ucslices/report.json) and `signoff run signoff/variants.toml --only drc,lvs` (build/signoff/variants/report.json). The figure is lvs's, so every cell passed lvs in that run, and every variant drc too. Kit areas are the SIZE of the kit's LEF (sg13g2_stdcell.lef), or for sg13g2_LevelUp the extent of its cell in sg13g2_io.gds.
 <!-- end of table -->
 
-The variants keep their generators' placement, so the Template column is what the frame costs and not what a cell drawn again for the least area could reach. ucml_xor2 and ucml_dly have no variant yet, since both are being redrawn.
+The variants keep their generators' placement, so the Template column is what the frame costs and not what a cell drawn again for the least area could reach.
 
 A variant is not a smaller version of its cell in a lane. In a tiled row the ties, straps and wells are shared with the neighbours, and ucml_buf's outline (15.84 um by 3.78 um, 59.88 um2) is less than its variant's 64.10 um2, which must carry all of its own ties and wells.
 
@@ -45,6 +45,8 @@ The blocks are 3.78 um high, the kit's CoreSite, and as wide as their NMOS strin
 |---|---|---|---|
 | ucml_buf | 15.84 by 3.78 um | 16.32 by 4.49 um, 73.28 um2 | 15.28 by 4.195 um, 64.10 um2 |
 | ucml_buf2 | 30.24 by 3.78 um | 30.72 by 4.49 um, 137.93 um2 | 29.92 by 4.195 um, 125.51 um2 |
+| ucml_xor2 | 29.76 by 3.78 um | 30.24 by 4.49 um, 135.78 um2 | 29.56 by 4.20 um, 124.15 um2 |
+| ucml_dly | 42.24 by 3.78 um | 42.72 by 4.49 um, 191.81 um2 | 40.535 by 4.195 um, 170.04 um2 |
 
 The figures are from `signoff run signoff/ucslices.toml --only drc,lvs` and `signoff run signoff/variants.toml --only drc,lvs`.
 
@@ -56,6 +58,10 @@ The template costs ucml_buf 9.18 um2 (12.5%) and ucml_buf2 12.42 um2 (9.0%):
 - On the right the 0.48 um grid adds 0.40 um in ucml_buf (0.16 um in ucml_buf2) to the 0.25 um margin past the string's Activ. The variant ends 0.03 um past the Activ, with the tie's implant.
 
 So the width of an MCML block is the width of its string, and its height is what the rows need between two ties. The template makes them no taller, and in a lane the straps and wells that it adds are shared with the neighbours.
+
+The template costs ucml_xor2 11.63 um2 (8.6%) for the same reasons as ucml_buf, 0.29 um of height under the strap and 0.68 um of width in the NWell past both edges and the grid on the right, while its feed-through costs nothing, because the two Metal3 tracks cross over the devices between VBN and VBP. Its variant's tie sits 0.005 um lower than ucml_buf's, so that it keeps 0.14 um (Cnt.e) from the tail's gate contact under the NMOS row.
+
+The template costs ucml_dly 21.77 um2 (11.3%), the most of any cell, because its margins hold the way between the data pins at the edges and the pairs' Metal3 tracks. Besides the 0.295 um of height under the strap (12.60 um2) and the NWell past both edges, the cell is 1.20 um wider on the right, where the outputs come down past the SLOW contact to their pins (0.98 um) and the grid adds 0.22 um, and 0.505 um wider on the left, where the inputs' Metal2 comes in from the edge. The variant keeps those pins where the pairs rise to Metal3, and each bias joins its contacts on a Metal3 line of its own at its track's height, which costs no area.
 
 ## Double-height row cells
 

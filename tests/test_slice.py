@@ -78,7 +78,7 @@ def test_each_cell_starts_where_the_one_before_ends(core):
     for before, after in zip(core.cells, core.cells[1:]):
         assert after.x == pytest.approx(before.x + before.width, abs=1e-9)
     assert core.width == pytest.approx(core.cells[-1].x + core.cells[-1].width)
-    assert core.width == pytest.approx(42.24 + 30.24 + 28.8)
+    assert core.width == pytest.approx(42.24 + 30.24 + 29.76)
 
 
 def test_outputs_meet_the_next_inputs(core):

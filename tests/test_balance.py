@@ -11,7 +11,7 @@ SWING = 0.34
 
 # tail of 6 um2 on VBN, so the limit's kick takes this much imbalance
 TAIL_AREA = 6.0
-LIMIT_FF = balance.LIMIT_MV * balance.SATURATED * TAIL_AREA * COX_FF_UM2 / (1e3 * SWING)
+LIMIT_FF = balance.LIMIT_MV * balance.GATE_SHARE * TAIL_AREA * COX_FF_UM2 / (1e3 * SWING)
 
 
 def netlist(a_vbn=0.5, an_vbn=0.5, z_vbp=0.3, zn_vbp=0.3, extra=""):
@@ -49,12 +49,12 @@ def test_balanced_cell_has_no_kick(tmp_path):
 
 
 def test_kick_against_hand():
-    # 0.34 V through 0.2 fF onto two thirds of 6 um2 of gate at 15.4 fF/um2
+    # 0.34 V through 0.2 fF onto 0.52 of 6 um2 of gate at 15.4 fF/um2
     couplings = {frozenset(("A", "VBN")): 0.7, frozenset(("AN", "VBN")): 0.5}
     rows = balance.kicks(couplings, TAIL_AREA, [("A", "AN")], SWING)
     vbn = [row for row in rows if row[1] == "VBN"][0]
     assert vbn[2] == pytest.approx(0.2)
-    assert vbn[3] == pytest.approx(1e3 * 0.34 * 0.2 / (2 / 3 * 6 * 15.41), rel=0.01)
+    assert vbn[3] == pytest.approx(1e3 * 0.34 * 0.2 / (0.52 * 6 * 15.41), rel=0.01)
 
 
 @pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
@@ -102,6 +102,13 @@ def test_transistor_without_size_fails(tmp_path):
 def test_other_subcircuit_is_no_tail(tmp_path):
     with pytest.raises(UcslicesError, match="no subcircuit ucml_buf"):
         balance.check("ucml_buf", write(tmp_path, netlist().replace("ucml_buf", "other")))
+
+
+def test_missing_pair_net_fails(tmp_path):
+    # a renamed inner net would otherwise read as no coupling at all
+    text = re.sub(r"\bZ\b", "Zx", netlist())
+    with pytest.raises(UcslicesError, match="has no net Z$"):
+        balance.check("ucml_buf", write(tmp_path, text))
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -180,6 +187,5 @@ def test_kick_against_simulation(tmp_path):
     # the module's figure for the same line: both gates on VBN, 1 fF of imbalance
     rows = balance.kicks({frozenset(("A", "VBN")): 1.0}, 5 * 0.5 + 12 * 0.5, [("A", "AN")], 0.34)
     predicted = rows[0][3]
-    # the gates' overlap and the oxide's effective thickness leave the simulated
-    # kick about a third larger, and a factor of 2 either way falls outside
-    assert 0.9 < simulated / predicted < 1.9, (simulated, predicted)
+    # a factor of 2 either way falls outside
+    assert 0.7 < simulated / predicted < 1.4, (simulated, predicted)

@@ -4,8 +4,9 @@ Every edge of a pair moves its two nets by the swing in opposite senses, so
 the charge it puts on VBN or VBP cancels only where both nets couple to the
 line alike. What is left kicks the bias at each edge, and the tail current or
 the loads follow until the bias settles. The kick is judged against the
-cell's own tail gate capacitance, two thirds of Cox W L in saturation, which
-holds VBN against it. 2 mV on VBN moves the tail current by about 2% at the
+cell's own tail gate capacitance, which holds VBN against it. The model's Cgg
+of a 12 um by 0.5 um tail at its operating point is 48.1 fF against Cox W L of
+92.5 fF, so the gates count 0.52 of Cox W L. 2 mV on VBN moves the tail current by about 2% at the
 tails' overdrive of about 0.2 V. VBP is held by the replica loop's
 compensation, which is at least as large per gate, so the same figure bounds it.
 """
@@ -20,18 +21,19 @@ from .errors import UcslicesError
 
 BIAS = ("VBN", "VBP")
 
-# differential pairs that switch with data; B/BN and the ucml_dly controls are static
+# differential pairs that switch with data, with inner nets as the extractor names
+# them; B/BN and the ucml_dly controls are static
 PAIRS = {
     "ucml_buf": [("A", "AN"), ("Z", "ZN")],
     "ucml_buf2": [("A", "AN"), ("Z", "ZN")],
     "ucml_xor2": [("A", "AN"), ("Z", "ZN"), ("FEED", "FEEDN")],
-    "ucml_dly": [("A", "AN"), ("Z", "ZN")],
+    "ucml_dly": [("A", "AN"), ("Z", "ZN"), ("m", "mn")],
 }
 
 LIMIT_MV = 2.0
 
-# a saturated gate's share of Cox W L
-SATURATED = 2 / 3
+# share of Cox W L that a biased tail gate presents
+GATE_SHARE = 0.52
 
 _CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 _MOS = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s+(.*)$", re.IGNORECASE)
@@ -50,11 +52,12 @@ def _number(text, line_number, path):
 
 
 def read(path, cell):
-    """Wiring capacitance between nets (fF) and the gate area on VBN (um2) of one extracted cell."""
+    """Wiring capacitance between nets (fF), the gate area on VBN (um2) and the nets of one extracted cell."""
     path = Path(path)
     if not path.is_file():
         raise UcslicesError(f"{path} is missing; run signoff extract first")
     couplings = {}
+    nets = set()
     vbn_area = 0.0
     inside = False
     for number, line in enumerate(path.read_text().splitlines(), start=1):
@@ -64,6 +67,8 @@ def read(path, cell):
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == cell
+            if inside:
+                nets.update(words[2:])
             continue
         if head == ".ends":
             inside = False
@@ -75,6 +80,7 @@ def read(path, cell):
             if not match:
                 raise UcslicesError(f"{path}:{number}: cannot read the capacitor line {line!r}")
             first, second, value = match.groups()
+            nets.update((first, second))
             farads = _number(value, number, path)
             key = frozenset((first, second))
             couplings[key] = couplings.get(key, 0.0) + farads * 1e15
@@ -83,6 +89,7 @@ def read(path, cell):
             if not match:
                 continue
             gate = match.group(2)
+            nets.update(match.group(index) for index in range(1, 5))
             sizes = {name.lower(): _number(value, number, path) * _UNITS[unit]
                      for name, value, unit in _SIZE.findall(match.group(6))}
             if "w" not in sizes or "l" not in sizes:
@@ -91,12 +98,12 @@ def read(path, cell):
                 vbn_area += sizes["w"] * sizes["l"]
     if vbn_area <= 0:
         raise UcslicesError(f"{path}: no subcircuit {cell} with a tail on VBN")
-    return couplings, vbn_area
+    return couplings, vbn_area, nets
 
 
 def kicks(couplings, vbn_area, pairs, swing_v):
     """(pair, bias line, imbalance fF, kick mV) for each pair and line."""
-    tail_ff = SATURATED * COX_FF_UM2 * vbn_area
+    tail_ff = GATE_SHARE * COX_FF_UM2 * vbn_area
     rows = []
     for true, complement in pairs:
         for line in BIAS:
@@ -114,7 +121,10 @@ def check(cell, netlist, limit_mv=LIMIT_MV, swing_v=None):
     if cell not in PAIRS:
         raise UcslicesError(f"no differential pairs are listed for {cell}, expected one of {', '.join(PAIRS)}")
     swing_v = mcml.SWING_V if swing_v is None else swing_v
-    couplings, vbn_area = read(netlist, cell)
+    couplings, vbn_area, nets = read(netlist, cell)
+    absent = [net for pair in PAIRS[cell] for net in pair if net not in nets]
+    if absent:
+        raise UcslicesError(f"{netlist}: {cell} has no net {', '.join(absent)}")
     rows = kicks(couplings, vbn_area, PAIRS[cell], swing_v)
     lines = [f"{cell} {pair} on {line}: {imbalance:+.3f} fF, {kick:.2f} mV"
              for pair, line, imbalance, kick in rows]

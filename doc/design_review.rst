@@ -475,10 +475,21 @@ kept here with the same columns, since each one changed a drawn cell.
      - ucml_buf and ucml_buf2 put both halves of the pair at the left, so
        the inputs stay short, and take Z and ZN across the tail as a pair
        on the data tracks' heights, twisted twice so that each spends about
-       half its length beside each bias track.
+       half its length beside each bias track. ucml_xor2 now has both top
+       pairs at the left, the S2 pair on a string of its own, so that A and
+       AN reach their gates on Metal2 lines over the pairs and never run
+       beside a bias track, while Z and ZN keep their Metal2 and Metal1
+       routes over the loads and the tail node, and FEED and FEEDN swap
+       tracks twice inside the cell on Metal2 rungs. ucml_dly runs A and
+       AN, and Z and ZN, on the data tracks with one twist on the inputs
+       and two on the outputs, the net on the middle track (M or CS)
+       hopping under each jog on Metal2, and both nets of each pair start
+       and end their Metal3 at the same column.
      - ``python -m ucslices balance``, run by ``make hand`` in CI, which
        reads every extracted MCML cell, sets the coupling of each
        differential pair into VBN and VBP against the cell's tail gate
        capacitance and fails past a 2 mV kick, with its tests in
-       ``tests/test_balance.py``. ucml_xor2 and ucml_dly stay open as
-       balance:ucml_xor2 and balance:ucml_dly.
+       ``tests/test_balance.py``. After ``signoff extract``,
+       ``python -m ucslices balance ucml_xor2 ucml_dly`` gives a worst
+       kick of 1.07 mV in ucml_xor2 (A/AN on VBP, from 33.4 mV) and
+       0.68 mV in ucml_dly (Z/ZN on VBN, from 19.9 mV).

@@ -7,7 +7,7 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 | Cell | Function | State |
 |---|---|---|
 | ucml_buf | Z = A | built at the first design point (0.30 V): drc, lvs, pex, lef, logic and swing pass in `signoff run`; the chosen point of `doc/speed.md` and its second drive ucml_buf2 are not built yet |
-| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original and its swing rows pass in `signoff run`; logic waits for its Verilog model |
+| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original and its swing rows pass in `signoff run`; logic waits for its Verilog model; 62 sites, 112.5 um2 |
 | ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
 | ucml_mux2 | Z = S ? D1 : D0 | pending |
 | ucml_dly | Z = A, delay set by FAST and SLOW | built: drc, lvs, pex, lef, original, its four spec rows and its planted fault pass in `signoff run`; logic waits for its Verilog model; 88 sites, 159.7 um2 |

@@ -49,16 +49,16 @@ The figures are from the extracted netlist (build/extracted/ucml_dly.spice, capa
 
 | Figure | FAST, SLOW | typ | slow | Unit | Run |
 |---|---|---|---|---|---|
-| swing | 1, 0 | 0.320 | 0.315 | V | A |
-| swing | 0, 1 | 0.319 | 0.312 | V | A |
-| swing | 1, 1 | 0.337 | 0.335 | V | A |
-| swing | 0, 0 | 0.337 | 0.335 | V | A |
-| delay | 1, 0 | 62.4 | 66.2 | ps | A |
-| delay | 0, 1 | 117.5 | 125.3 | ps | A |
-| delay | 1, 1 | 93.6 | 99.0 | ps | A |
-| delay | 0, 0 | 93.6 | 98.9 | ps | A |
-| step, slow setting less fast setting, smaller of the two edges | | 48.0 | 52.4 | ps | A |
-| supply current | 1, 0 | 180.3 | 169.5 | uA | A |
+| swing | 1, 0 | 0.321 | 0.316 | V | A |
+| swing | 0, 1 | 0.320 | 0.313 | V | A |
+| swing | 1, 1 | 0.338 | 0.336 | V | A |
+| swing | 0, 0 | 0.338 | 0.336 | V | A |
+| delay | 1, 0 | 64.7 | 68.6 | ps | A |
+| delay | 0, 1 | 118.7 | 127.1 | ps | A |
+| delay | 1, 1 | 95.5 | 101.3 | ps | A |
+| delay | 0, 0 | 95.5 | 101.3 | ps | A |
+| step, slow setting less fast setting, smaller of the two edges | | 51.1 | 55.6 | ps | A |
+| supply current | 1, 0 | 178.3 | 167.5 | uA | A |
 | delay | 1, 0 | 29.2 | 31.2 | ps | B |
 | delay | 0, 1 | 66.7 | 70.5 | ps | B |
 | delay | 1, 1 | 49.4 | 52.0 | ps | B |
@@ -68,9 +68,33 @@ typ is mos_tt at 1.20 V and 25 C. slow is mos_ss at 1.08 V and 125 C. The spec r
 
 The swing with one path carrying the whole tail is about 0.02 V below that of the split settings. The pair that takes the whole tail sits at a lower source voltage, and the drop across the lower pair then leaves the tail less drain voltage than the replica's, so it draws a little less.
 
-The extracted delays are about twice the schematic ones, because the wiring puts about 14 fF on each of Z and ZN. The outputs cross the two half tails on Metal3 to reach the right edge, and the second stage's drains reach the loads over the fast pair. The lane of `doc/speed.md` took ucml_dly as a schematic stand-in with ucml_buf's pin wiring, so its net E is slower in the drawn cell than that study assumed. Z rises 2 ps to 10 ps later than it falls, most in the slow path, where M carries 6.2 fF of wire against 1.7 fF on MN.
+The extracted delays are about twice the schematic ones, because the wiring puts about 14 fF on each of Z and ZN. The outputs cross the two half tails on Metal3 to reach the right edge, and the second stage's drains reach the loads over the fast pair. The lane of `doc/speed.md` took ucml_dly as a schematic stand-in with ucml_buf's pin wiring, so its net E is slower in the drawn cell than that study assumed. In the fast setting Z rises and falls within 0.1 ps of each other. In the other settings Z rises about 3 ps later than it falls, where M carries 6.3 fF of wire against 1.9 fF on MN.
 
-Over that run ZN couples 5.6 fF to VBP and Z 5.1 fF to VBN, from the extracted netlist. Every data edge therefore kicks each bias line from one side only, as ucml_buf's AN does VBP, and the lane's ucml_tap must hold VBN and VBP against it.
+The layout before the pairs were balanced (the generator of commit 80cbd42) gave, in Run A on the same bench and loads, delays of 64.9 ps, 119.2 ps and 95.8 ps (typ) for the settings 1 0, 0 1 and 1 1, a step of 48.9 ps (typ) and 53.3 ps (slow), and 180.5 uA (typ) of supply current. Its edges differed by 3 ps in the fast path and up to 9 ps in the slow path, with the fall always the faster, as in ucml_buf before its pairs were balanced. The worse edges are now within 0.6 ps of theirs, and the step, which takes the smaller edge, grew by 2.2 ps (typ).
+
+## Layout couplings
+
+A net that runs beside the VBN or VBP track couples into it, and a differential pair whose two nets couple unequally kicks the bias at every edge ("Design review", Findings while building, B-1). A and AN, and Z and ZN, therefore cross the cell as twisted pairs on the data tracks, with the true track beside VBN and the complement track beside VBP. At a twist one net jogs between the tracks on Metal3, the other steps across on a Metal2 rung under the jog, and the net on the middle track between them (M for the inputs, CS for the outputs) hops under the jog on Metal2. The inputs rise to their tracks together at AN's first stage contact, twist once at 8.5 um, and leave them together at A's fast pair contact, from where AN reaches its own contact on Metal2. The outputs rise together at Z's outer drain, ZN from its Metal2 line over the fast pair, and twist at 24.7 um and 37.0 um on their way to the right edge.
+
+The couplings below are from `python -m ucslices balance ucml_dly` after `signoff extract signoff/ucslices.toml ucml_dly`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on two thirds of the gate capacitance of the three tails (92.5 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
+
+| Pair | Line | Imbalance (fF) | Kick (mV) | Previous layout (mV) |
+|---|---|---|---|---|
+| A/AN | VBN | -0.172 | 0.63 | 12.86 |
+| A/AN | VBP | -0.107 | 0.39 | 12.16 |
+| Z/ZN | VBN | -0.185 | 0.68 | 18.46 |
+| Z/ZN | VBP | +0.107 | 0.39 | 19.87 |
+
+A single twist leaves the net that takes the rung about 1 um shorter on Metal3, which is most of what remains on the inputs. The wiring capacitance of each data pin, the sum of the extracted netlist's capacitors on the net, is below. Each net now couples about 1.5 fF (inputs) or 2.5 fF (outputs) to each bias line instead of 3.4 fF to 5.6 fF to one of them.
+
+| Net | Now (fF) | Previous layout (fF) |
+|---|---|---|
+| A | 8.01 | 8.10 |
+| AN | 8.14 | 8.71 |
+| Z | 14.28 | 13.76 |
+| ZN | 13.84 | 13.87 |
+
+CF, the fast pair's common source, still runs beside VBP on the Metal3 track above it for 12 um and couples 2.7 fF to it. It is no differential pair, so the balance check does not read it, but it moves at every edge of the fast pair.
 
 ## Area
 

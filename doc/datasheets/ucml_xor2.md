@@ -23,35 +23,37 @@ B and BN are static mode bits (POL and its complement from ls_dn), driven to ful
 
 CML top levels are VDD for a high and VDD - Vsw for a low. A and AN must always be driven to opposite levels, and so must B and BN.
 
-A and AN enter on the left edge and Z and ZN leave on the right edge, on the template's true and complement data tracks, so the cell abuts ucml_buf on its left. B and BN are Metal2 block pins that reach up to the free Metal3 track above VBP, where a router can land on them. FEED and FEEDN run edge to edge on Metal3 on the template's feed-through tracks between VBN and VBP.
+A and AN enter on the left edge and Z and ZN leave on the right edge, on the template's true and complement data tracks, so the cell abuts ucml_buf on its left. B and BN are Metal2 block pins that reach up to the free Metal3 track above VBP, where a router can land on them. FEED and FEEDN enter and leave on Metal3 on the template's feed-through tracks between VBN and VBP, and swap tracks twice inside the cell (see Layout couplings).
 
 ## Performance
 
-These figures are from the extracted netlist (build/extracted/ucml_xor2.spice, capacitance only), with an ideal replica fixture in place of ucml_bias: 50 uA into a diode of five 1 um by 0.5 um tail fingers, a replica tail of twelve, and an amplifier that holds the replica's drop at 0.33 V. The swings and the tail current are the same for B = 0 and B = 1 within 1 mV and 0.1 uA.
+These figures are from the extracted netlist (build/extracted/ucml_xor2.spice, capacitance only), with an ideal replica fixture in place of ucml_bias: 50 uA into a diode of five 1 um by 0.5 um tail fingers, a replica tail of twelve, and an amplifier that holds the replica's drop at 0.34 V, the point of "Design point and drive of the MCML gates". The swings and the tail current are the same for B = 0 and B = 1 within 1 mV and 0.1 uA.
 
 | Figure | typ | slow | Unit | Run |
 |---|---|---|---|---|
-| swing, smaller of Z and ZN | 0.312 | 0.307 | V | A |
-| swing with the tail reference 5% high | 0.350 | 0.337 | V | A |
-| tail current | 118.8 | 111.6 | uA | A |
-| delay from A, B = 0, Z rising | 45.7 | 49.8 | ps | A |
-| delay from A, B = 0, Z falling | 48.6 | 52.8 | ps | A |
-| delay from A, B = 1, Z rising | 47.1 | 51.4 | ps | A |
-| delay from A, B = 1, Z falling | 49.9 | 54.0 | ps | A |
-| delay from B, A = 0, Z rising | 99.5 | 103.6 | ps | A |
-| delay from B, A = 0, Z falling | 105.0 | 109.5 | ps | A |
-| delay from B, A = 1, Z rising | 100.4 | 104.8 | ps | A |
-| delay from B, A = 1, Z falling | 123.4 | 130.0 | ps | A |
+| swing, smaller of Z and ZN | 0.322 | 0.317 | V | A |
+| swing with the tail reference 5% high | 0.363 | 0.350 | V | A |
+| tail current | 118.7 | 111.4 | uA | A |
+| delay from A, B = 0, Z rising | 47.9 | 52.0 | ps | A |
+| delay from A, B = 0, Z falling | 49.4 | 53.5 | ps | A |
+| delay from A, B = 1, Z rising | 48.3 | 52.6 | ps | A |
+| delay from A, B = 1, Z falling | 51.1 | 55.3 | ps | A |
+| delay from B, A = 0, Z rising | 106.2 | 110.9 | ps | A |
+| delay from B, A = 0, Z falling | 112.2 | 117.4 | ps | A |
+| delay from B, A = 1, Z rising | 108.6 | 114.0 | ps | A |
+| delay from B, A = 1, Z falling | 131.4 | 138.9 | ps | A |
 
 typ is mos_tt at 1.20 V and 25 C. slow is mos_ss at 1.08 V and 125 C.
 
-Run A is `signoff sim signoff/ucslices.toml ucml_xor2 --corner typ` (and `--corner slow`), which runs benches/ucml_xor2.sp on the extracted netlist. The swing is the least of the Z and ZN swings for a full 0.33 V step on A, taken with B held at 0 and at 1, and it is the figure that the spec row ucml_xor2_swing judges. The full `signoff run signoff/ucslices.toml` gives the same values. The tail current is the cell's supply current. With the fixture's drop at the 0.34 V of `doc/speed.md` instead, the swing is 0.322 V (typ) and 0.317 V (slow), and 0.363 V and 0.350 V with the heavier tail.
+Run A is `signoff sim signoff/ucslices.toml ucml_xor2 --corner typ` (and `--corner slow`), which runs benches/ucml_xor2.sp on the extracted netlist. The swing is the least of the Z and ZN swings for a full 0.34 V step on A, taken with B held at 0 and at 1, and it is the figure that the spec row ucml_xor2_swing judges. `signoff run signoff/ucslices.toml --only drc,lvs,pex,lef,spec` gives the same values. The tail current is the cell's supply current.
 
 For the delays, A comes from a buffer stage at the same design point driven by an ideal 20 ps step, and B from an ideal 50 ps ramp from 0 to VDD. Each output carries one such stage and 2 fF of wire, which is the lane's load on ucml_xor2 (the A input of ucml_and2). A delay runs from the zero crossing of A - AN, or from B at VDD/2, to the zero crossing of Z - ZN. The stages in the bench are drawn from kit devices, so their own wiring is not in the load.
 
-On the schematic (`--schematic`) every delay from A is 31.3 ps at typ and 33.6 ps at slow, so the layout costs 14 ps to 20 ps per edge. The delays from B are 75 ps to 89 ps (typ) and 78 ps to 93 ps (slow) there. A change of B has to pull the newly selected pair's source node down before that pair steers (with 5 um switches S1 idled at 0.78 V and conducted at 0.48 V at typ), and the wide switches load that node, which makes B the slower input. It is a static mode bit in the lane, so only the delays from A matter while data flows.
+On the schematic (Run A with `--schematic`) every delay from A is 31.7 ps at typ and 34.1 ps at slow, so the layout costs 16 ps to 21 ps per edge. The delays from B are 76 ps to 89 ps (typ) and 79 ps to 94 ps (slow) there. A change of B has to pull the newly selected pair's source node down before that pair steers (with 5 um switches S1 idled at 0.78 V and conducted at 0.48 V at typ), and the wide switches load that node, which makes B the slower input. It is a static mode bit in the lane, so only the delays from A matter while data flows.
 
-An earlier layout, with 5 um switches, ran Z across the cell on Metal2 beside A's line. That put 4.9 fF between A and Z, which slowed A's edge from 39 ps to 53 ps (typ) whenever B = 1, because Z then moves against A. Z now crosses on Metal2 under the VDD strap, and the four delays from A lie within 4.2 ps of each other.
+An earlier layout, with 5 um switches, ran Z across the cell on Metal2 beside A's line. That put 4.9 fF between A and Z, which slowed A's edge from 39 ps to 53 ps (typ) whenever B = 1, because Z then moves against A. Z now crosses on Metal2 under the VDD strap, and the four delays from A lie within 3.2 ps of each other.
+
+The layout before the pairs were balanced (the generator of commit 80cbd42) gave the same swings in Run A, delays from A of 46.3 ps to 50.7 ps (typ) and 50.6 ps to 54.9 ps (slow), and delays from B of 100.9 ps to 124.8 ps (typ) and 105.1 ps to 131.6 ps (slow). The delays from A now take up to 1.6 ps more at typ. The delays from B take 5 ps to 8 ps more, because the S2 node now returns from the BN switch to the S2 pair on a Metal2 line across the whole cell.
 
 ## Headroom
 
@@ -59,16 +61,16 @@ The conducting path at the slow corner, with B = 1 and A low, so that MP2, MN2, 
 
 | Device | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Budget |
 |---|---|---|---|---|
-| MP2, load | 0.309 | 0.434 | in triode, Vsg - \|Vtp\| = 0.502 V | Vsw |
-| MN2, top pair | 0.407 | 0.234 | 0.173 | at least 0.10 V |
-| MN5, lower pair | 0.044 | 0.258 | in triode | at most 0.10 V |
-| MN7, tail | 0.320 | 0.239 | 0.081 | at least 0.05 V |
+| MP2, load | 0.319 | 0.431 | in triode, Vsg - \|Vtp\| = 0.498 V | Vsw |
+| MN2, top pair | 0.398 | 0.235 | 0.163 | at least 0.10 V |
+| MN5, lower pair | 0.044 | 0.259 | in triode | at most 0.10 V |
+| MN7, tail | 0.319 | 0.239 | 0.080 | at least 0.05 V |
 
-The four drops add up to the whole 1.08 V, since the bench has no rail drop. The tail keeps 81 mV over its Vdsat, 31 mV more than the plan's margin, but the plan's 0.05 V allowance for rail drop is not in these figures. At typ the tail has 0.253 V to spare and the lower pair drops 0.041 V.
+The four drops add up to the whole 1.08 V, since the bench has no rail drop. The tail keeps 80 mV over its Vdsat, 30 mV more than the plan's margin, but the plan's 0.05 V allowance for rail drop is not in these figures. At typ the tail has 0.253 V to spare and the lower pair drops 0.041 V.
 
 The lower pair is 9 um (nine fingers of 1 um at 0.13 um) per side. Each switch joins its pair's source node to the tail node in one string, so its finger count is odd, and nine is the first odd count at or above the 8 um of `doc/speed.md`. In the same bench a 5 um switch dropped 0.074 V and left the tail 0.054 V at slow, only 4 mV over the margin, and a 4 um one left it about 0.04 V. The spec row ucml_xor2_switch_vds holds the drop at 0.10 V or less at typ and slow.
 
-The tail carries 111.6 uA at slow rather than 120 uA, because its drain sits at 0.320 V against about 0.36 V in the replica's tail. The replica loop still holds the swing, since it sets the loads for the replica's current, and the gate swings 0.307 V.
+The tail carries 111.4 uA at slow rather than 120 uA, because its drain sits at 0.319 V against about 0.36 V in the replica's tail. The replica loop still holds the swing, since it sets the loads for the replica's current, and the gate swings 0.317 V.
 
 ## Devices
 
@@ -80,18 +82,40 @@ The tail carries 111.6 uA at slow rather than 120 uA, because its drain sits at 
 | MN7 | sg13_lv_nmos, tail | 12 | 0.5 | 12 |
 | MP1, MP2 | sg13_lv_pmos, loads | 2 | 0.13 | 4 |
 
-All NMOS fingers are 1 um wide and lie in one string: the S1 pair, the B switch, the tail, the BN switch and the S2 pair, sharing diffusion at every joint. The loads sit over the S1 pair.
+All NMOS fingers are 1 um wide and lie in two strings. The S2 pair stands alone at the left edge, and the second string runs from the S1 pair through the B switch, the tail and the BN switch, sharing diffusion at every joint. The loads sit over the S2 pair.
 
 ## Layout couplings
 
-The extracted netlist puts 5.8 fF between AN and VBP and none between A and VBP, because AN crosses the cell on Metal3 beside the VBP track. Every edge on A therefore kicks VBP with a charge that the two inputs do not cancel, as in ucml_buf, and the lane's ucml_tap must hold VBP against it. FEED couples 6.1 fF to VBN and 6.0 fF to FEEDN, and FEEDN 5.7 fF to AN, since all of them are adjacent Metal3 tracks across the whole cell.
+A net that runs beside the VBN or VBP track couples into it, and a differential pair whose two nets couple unequally kicks the bias at every edge ("Design review", Findings while building, B-1). Each pair of the cell is therefore routed so that its two nets couple alike. Both top pairs sit at the left, so A and AN reach their gates on Metal2 lines over the pairs, A's under AN's, and neither runs beside a bias track. A's fingers meet across the gap between the two strings, where their one contact drops to A's line. Z crosses under the VDD strap on Metal2 and ZN over the tail node on Metal1, as before. FEED and FEEDN swap tracks at 11.3 um and 26.2 um from the left edge, half the width apart, FEEDN stepping under FEED on a Metal2 rung at the first and FEED under FEEDN at the second, so that each spends half the width on the track beside VBN. The S2 node comes back from the BN switch on Metal2 under the feed-through and steps over the first rung.
+
+The couplings below are from `python -m ucslices balance ucml_xor2` after `signoff extract signoff/ucslices.toml ucml_xor2`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on two thirds of the tail's gate capacitance (61.6 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
+
+| Pair | Line | Imbalance (fF) | Kick (mV) | Previous layout (mV) |
+|---|---|---|---|---|
+| A/AN | VBN | +0.015 | 0.08 | 1.18 |
+| A/AN | VBP | -0.193 | 1.07 | 31.18 |
+| Z/ZN | VBN | +0.035 | 0.19 | 0.05 |
+| Z/ZN | VBP | +0.056 | 0.31 | 0.51 |
+| FEED/FEEDN | VBN | +0.021 | 0.12 | 33.36 |
+| FEED/FEEDN | VBP | +0.004 | 0.02 | 0.53 |
+
+The wiring capacitance of each data pin, the sum of the extracted netlist's capacitors on the net, is below. A and AN lost the Metal3 runs beside VBP and FEEDN, Z and ZN gained 0.6 fF and 0.7 fF, and each feed net now couples 3.1 fF to VBN, where FEED coupled 6.1 fF and FEEDN 0.02 fF.
+
+| Net | Now (fF) | Previous layout (fF) |
+|---|---|---|
+| A | 2.90 | 5.30 |
+| AN | 3.76 | 13.70 |
+| Z | 7.18 | 6.56 |
+| ZN | 9.14 | 8.42 |
+| FEED | 10.98 | 12.52 |
+| FEEDN | 11.35 | 12.37 |
 
 ## Area
 
 | Cell | Size (um) | Area (um2) | Measured as |
 |---|---|---|---|
-| ucml_xor2 | 28.80 x 3.78 | 108.86 | boundary, 60 sites of 0.48 um and 9 tracks (lef/ucml_xor2.lef) |
-| ucml_xor2 | 29.28 x 4.49 | 131.47 | drawn extent, ucml_xor2.area_um2 from `signoff run signoff/ucslices.toml` |
+| ucml_xor2 | 29.76 x 3.78 | 112.49 | boundary, 62 sites of 0.48 um and 9 tracks (lef/ucml_xor2.lef) |
+| ucml_xor2 | 30.24 x 4.49 | 135.78 | drawn extent, ucml_xor2.area_um2 from `signoff run signoff/ucslices.toml --only drc,lvs,pex,lef,spec` |
 | sg13g2_xor2_1 | 3.84 x 3.78 | 14.52 | boundary (kit LEF) |
 
-ucml_xor2 takes 7.5 times the boundary area of the kit's CMOS XOR2. The 46 NMOS fingers in one row set the width. The twelve tail fingers of 0.5 um take 10.6 um of it and the two switches 9.2 um.
+ucml_xor2 takes 7.7 times the boundary area of the kit's CMOS XOR2. The 46 NMOS fingers in one row set the width. The twelve tail fingers of 0.5 um take 10.6 um of it and the two switches 9.2 um. The 1.02 um gap between the two strings, where A's contact sits, costs 0.51 um over a shared diffusion and makes the cell two sites (0.96 um) wider than the one-string layout of commit 80cbd42 (28.80 um, 108.86 um2).

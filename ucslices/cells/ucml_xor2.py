@@ -1,7 +1,7 @@
 """ucml_xor2: MCML XOR2, Z = A ^ B, ZN = !Z, with B at CMOS level."""
 
 from ..errors import UcslicesError
-from ..layout.canvas import BlockFrame, Drawing, prims
+from ..layout.canvas import BlockFrame, Drawing
 
 PORTS = ["A", "AN", "B", "BN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS", "FEED", "FEEDN"]
 BLOCK = True
@@ -97,12 +97,9 @@ def draw(template):
     frame = BlockFrame(template)
     drawing = Drawing("ucml_xor2", template, PORTS)
     low, high = frame.feed_true_y, frame.feed_complement_y
-    pitch = frame.track_width + prims["Metal3"].min_space
     if not (frame.vbn_y < low < high < frame.vbp_y) or abs(high - low - template.track) > 1e-6:
         raise UcslicesError(f"ucml_xor2: FEED and FEEDN must be on adjacent tracks between VBN and VBP "
                             f"for their twist, not at {low} um and {high} um")
-    if high - low < pitch - 1e-6:
-        raise UcslicesError(f"ucml_xor2: the feed-through tracks are less than {pitch:.3f} um apart")
 
     # strings
     gates, lengths, p_groups = _string("S2 pair", S2_PAIR, S2_GROUPS)
@@ -115,7 +112,7 @@ def draw(template):
         if len(xs) != len(diffusions):
             raise UcslicesError(f"ucml_xor2: {len(xs)} contacted diffusions for {len(diffusions)} drawn "
                                 f"in the {name} string")
-    b_first, b_last = m_groups[2][1:]
+    b_last = m_groups[2][2]
     tail_first, tail_last = m_groups[3][1:]
     bn_first, bn_last = m_groups[4][1:]
 

@@ -500,3 +500,104 @@ kept here with the same columns, since each one changed a drawn cell.
        ``python -m ucslices balance ucml_xor2 ucml_dly`` gives a worst
        kick of 1.07 mV in ucml_xor2 (A/AN on VBP, from 33.4 mV) and
        0.68 mV in ucml_dly (Z/ZN on VBN, from 19.9 mV).
+
+Review of the balance rule
+--------------------------
+
+The rule of B-1 and its check went to a fresh reviewer with the plan and the
+statement of work. The reviewer's decks are not part of the project; each
+figure below is the reviewer's, on a schematic ucml_buf at the design point,
+so only differences between its cases carry over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - VBP is judged against the cell's VBN gate capacitance, but a buffer
+       puts only 11.1 fF of load gates on VBP against 54.2 fF on VBN, and
+       1 mV on VBP moves the low level by 3.2 mV. With 1 fF of imbalance
+       on VBP and only the lane's gates holding it, VBP moves 4.2 mV and
+       the low level 8.3 mV for the loop's time constant. The char
+       fixture's 1 pF hides it (0.28 mV).
+     - high
+     - The VBP capacitance that ucml_bias and ucml_tap give a lane becomes
+       a template figure, the check reads it, and the fixture uses it.
+     - Open until ucml_bias and ucml_tap exist (review:R6-1).
+   * - R6-2
+     - The limit is per pair, not per cell or lane. In ucml_xor2 at POL = 0
+       the A, FEED and Z pairs are in phase, so three passing pairs add
+       up. Five buffers on one bias with every pair at the limit in one
+       sense raise VBP by 18.7 mV and the fifth stage's swing from 0.281 V
+       to 0.334 V.
+     - high
+     - A signed sum over every pair of the extracted slice, for each mode
+       setting, on each line's real capacitance, with a limit on the
+       swing change.
+     - Open until ucml_bias and ucml_tap exist (review:R6-2).
+   * - R6-3
+     - Between VBN and VBP there are three Metal3 tracks (1.26, 1.68 and
+       2.10 um). A cell that carries the feed-through on two of them and
+       twists its own outputs there needs a second rung in that span.
+     - high
+     - ucml_xor2 keeps its outputs untwisted and short, crossing only the
+       feed-through, which it twists twice on Metal2 rungs, and meets the
+       limit (1.37 mV). ucml_and2 and ucml_mux2 must do the same or the
+       template gets another track pair.
+     - ``make hand`` (balance) for ucml_xor2. Open for ucml_and2 and
+       ucml_mux2, which are not drawn (review:R6-3).
+   * - R6-4
+     - The crossing costs delay: the reviewer's schematic buffer went from
+       72.3 ps to 80.8 ps with 5 fF more a side, against 0.69 R dC =
+       8.6 ps, and its eye at slow from 2.32 to 2.05 Gb/s.
+     - medium
+     - Each cell's own output capacitance and delay stay in the CML table,
+       beside 0.69 R C_L in ``make hand``. The extracted ucml_buf went from
+       72.4 ps to 76.7 ps at typ, with self_ff from 9.1 fF to 14.9 fF
+       (``doc/sizing.md``, Layout).
+     - The CML table and ``make hand``.
+   * - R6-5
+     - The plan's ucml_tap bias decoupling would absorb most of a kick:
+       200 fF on VBN and 500 fF on VBP take the reviewer's 1 fF case from
+       4.2 mV to 0.49 mV on VBP, for about 60 um2 of MOS capacitance a
+       lane.
+     - medium
+     - Size ucml_tap's decoupling from the lane sum of R6-2, with the VBP
+       capacitor to VDD, and run it through the loop's AC bench.
+     - ucml_tap_decap and ucml_bias_phase_margin once those cells exist.
+       Open (review:R6-5).
+   * - R6-6
+     - The check took two thirds of Cox W L for a tail gate, 61.6 fF for
+       12 um by 0.5 um, where the model gives 48.1 fF at the tail's bias.
+       The single-ended 20% to 80% fall also overstates what an imbalance
+       does to the differential crossing, which moved only 2.1 ps in the
+       reviewer's 1 fF case.
+     - medium
+     - The check now takes 0.52 of Cox W L from the model's Cgg, and its
+       test compares one kick with a simulation of a mirror and a tail
+       (ratio about 1.0, bounds 0.7 to 1.4). The edges remain in the CML
+       table beside the delays, which are the crossing.
+     - ``tests/test_balance.py``.
+   * - R6-7
+     - Every edge kicks VBN by 1.3 mV through the tail's gate-drain
+       capacitance whatever the pairs do, and in a lane VBP sits 3.0 mV
+       higher under 1010 at 5 Gb/s. The balance check cannot see either.
+     - medium
+     - A transient bench on the extracted lane with ucml_bias and ucml_tap
+       that reports the peak and mean bias shift.
+     - Open until ucml_bias and ucml_tap exist (review:R6-7).
+   * - R6-8
+     - The pair list missed ucml_dly's inner pair M/MN, and a renamed net
+       would have read as no coupling. ucml_and2's dummy pair and
+       ucml_mux2's D0/D1 are not listed. The swing is the design's 0.34 V,
+       not the specification's 0.40 V.
+     - low
+     - M/MN added, and a pair net missing from the netlist fails. The
+       other pairs come with their cells.
+     - ``tests/test_balance.py``. Open for ucml_and2 and ucml_mux2
+       (review:R6-3).

@@ -191,16 +191,20 @@ Cwire5n S5N 0 {cwire}
 
 * A copy with both outputs held at one level, so that its loads carry equal
 * currents and the difference of the two holding currents is the difference
-* of the pair's branch currents. Its tail current leaves through Vholdss.
-* The control part drops it from the PRBS runs by clearing hold.
+* of the pair's branch currents. A second copy with its tails off (VBN at 0)
+* carries the loads' current alone, so the two copies give the current that
+* reaches the outputs, whatever else the cell draws from VSS. The control
+* part drops both from the PRBS runs by clearing hold.
 .param hold = 1
 .if (hold == 1)
 Vholda HA 0 {vdd}
 Vholddiff HA HAN 0
 Vholdz HZ 0 {vdd - vsw / 2}
 Vholdzn HZN 0 {vdd - vsw / 2}
-Vholdss HSS 0 0
-Xhold HA HAN HZ HZN VBN VBP VDD HSS @CELL@
+Xhold HA HAN HZ HZN VBN VBP VDD 0 @CELL@
+Voffz OZ 0 {vdd - vsw / 2}
+Voffzn OZN 0 {vdd - vsw / 2}
+Xoff HA HAN OZ OZN 0 VBP VDD 0 @CELL@
 .endif
 
 .options seed=1
@@ -228,9 +232,14 @@ echo "chain_zn_high_v = $&zn_high"
 let settled = (z_high - z_low + zn_high - zn_low) / 2
 set settled = $&settled
 dc Vholddiff 0 0.6 0.005
-let share = (i(Vholdz) - i(Vholdzn)) / i(Vholdss)
-meas dc steer find share at=$settled
-echo "steer_share = $&steer"
+meas dc hold_z find i(Vholdz) at=$settled
+meas dc hold_zn find i(Vholdzn) at=$settled
+meas dc off_z find i(Voffz) at=$settled
+meas dc off_zn find i(Voffzn) at=$settled
+echo "steer_hold_z_a = $&hold_z"
+echo "steer_hold_zn_a = $&hold_zn"
+echo "steer_off_z_a = $&off_z"
+echo "steer_off_zn_a = $&off_zn"
 alterparam hold = 0
 
 * PRBS7 at each rate of the list (Mb/s), fifth stage's differential output

@@ -35,8 +35,14 @@ chain_z_low_v = 0.91
 chain_z_high_v = 1.20
 chain_zn_low_v = 0.905
 chain_zn_high_v = 1.20
-steer_share = 0.98
+steer_hold_z_a = 5.88e-05
+steer_hold_zn_a = -5.88e-05
+steer_off_z_a = 6.0e-05
+steer_off_zn_a = 6.0e-05
 """
+
+# the loads carry 60 uA each, and the pair 118.8 uA and 1.2 uA of 120 uA
+STEER = {"hold_z": 58.8e-6, "hold_zn": -58.8e-6, "off_z": 60e-6, "off_zn": 60e-6}
 
 ROW = {
     "cell": "ucml_buf", "corner": "typ", "netlist": "stand-in",
@@ -194,7 +200,8 @@ def test_chain_swing_is_the_smaller_side(tmp_path, z_low, zn_low):
     assert measure.chain_figures(text, chain_folder(tmp_path, rates), rates)["chain_swing_v"] == pytest.approx(0.28)
 
 
-@pytest.mark.parametrize("name", ["chain_zn_high_v", "steer_share", "chain_points"])
+@pytest.mark.parametrize("name", ["chain_zn_high_v", "chain_points", "steer_hold_z_a", "steer_hold_zn_a",
+                                  "steer_off_z_a", "steer_off_zn_a"])
 def test_chain_missing_measure_fails(tmp_path, name):
     text = "\n".join(line for line in CHAIN.splitlines() if not line.startswith(name))
     with pytest.raises(UcslicesError, match=f"{name} is missing"):
@@ -202,9 +209,10 @@ def test_chain_missing_measure_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("garbled", ["failed", "", "nan"])
-def test_chain_garbled_measure_fails(tmp_path, garbled):
-    with pytest.raises(UcslicesError, match="steer_share"):
-        measure.chain_figures(replaced(CHAIN, "steer_share", garbled), tmp_path, [1000])
+@pytest.mark.parametrize("name", ["steer_hold_z_a", "steer_hold_zn_a", "steer_off_z_a", "steer_off_zn_a"])
+def test_chain_garbled_measure_fails(tmp_path, name, garbled):
+    with pytest.raises(UcslicesError, match=name):
+        measure.chain_figures(replaced(CHAIN, name, garbled), tmp_path, [1000])
 
 
 def test_chain_repeated_measure_fails(tmp_path):
@@ -218,16 +226,43 @@ def test_chain_sweep_of_other_than_two_levels_fails(tmp_path, points):
         measure.chain_figures(replaced(CHAIN, "chain_points", points), tmp_path, [1000])
 
 
-@pytest.mark.parametrize("share, fails", [(1.0, False), (1.000001, True), (1e-6, False), (0.0, True)])
-def test_steered_share_limits(tmp_path, share, fails):
-    rates = [1000, 2000, 3000, 4000]
-    folder = chain_folder(tmp_path, rates)
-    text = replaced(CHAIN, "steer_share", share)
+def test_steered_share():
+    assert measure.steered_share(**STEER) == pytest.approx(0.98)
+
+
+def test_steered_share_ignores_what_the_loads_carry():
+    # 10 uA more in every load, as another stage's loads would not change the branches
+    more = {name: value + 10e-6 for name, value in STEER.items()}
+    assert measure.steered_share(**more) == pytest.approx(0.98)
+
+
+@pytest.mark.parametrize("pair_z, fails", [(0.0, False), (-1e-9, True), (60e-6, True), (59.9e-6, False)])
+def test_steered_share_limits(pair_z, fails):
+    # 120 uA in the branches, pair_z of it into Z: all of it steered, just past, none, nearly none
+    currents = dict(STEER, hold_z=60e-6 - pair_z, hold_zn=60e-6 - (120e-6 - pair_z))
     if fails:
         with pytest.raises(UcslicesError, match="steered share"):
-            measure.chain_figures(text, folder, rates)
+            measure.steered_share(**currents)
     else:
-        assert measure.chain_figures(text, folder, rates)["steer_pct"] == pytest.approx(share * 100)
+        assert measure.steered_share(**currents) == pytest.approx((120e-6 - 2 * pair_z) / 120e-6)
+
+
+@pytest.mark.parametrize("branches, fails", [(1e-9, False), (0.0, True), (-1e-6, True)])
+def test_steered_share_needs_current_in_the_branches(branches, fails):
+    currents = dict(STEER, hold_z=60e-6, hold_zn=60e-6 - branches)
+    if fails:
+        with pytest.raises(UcslicesError, match="current into the held outputs"):
+            measure.steered_share(**currents)
+    else:
+        assert measure.steered_share(**currents) == pytest.approx(1.0)
+
+
+def test_steered_share_in_the_chain_figures(tmp_path):
+    rates = [1000, 2000, 3000, 4000]
+    text = replaced(CHAIN, "steer_off_zn_a", 6.6e-05)
+    # 126 uA in the branches, 117.6 uA of difference
+    assert measure.chain_figures(text, chain_folder(tmp_path, rates), rates)["steer_pct"] == \
+        pytest.approx(100 * 117.6 / 126)
 
 
 def test_chain_without_swing_fails(tmp_path):

@@ -17,7 +17,8 @@ RAW = [
 ]
 
 CHAIN = [
-    "chain_points", "chain_z_low_v", "chain_z_high_v", "chain_zn_low_v", "chain_zn_high_v", "steer_share",
+    "chain_points", "chain_z_low_v", "chain_z_high_v", "chain_zn_low_v", "chain_zn_high_v",
+    "steer_hold_z_a", "steer_hold_zn_a", "steer_off_z_a", "steer_off_zn_a",
 ]
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -147,6 +148,22 @@ def eye_name(rate):
     return f"eye_{rate}"
 
 
+def steered_share(hold_z, hold_zn, off_z, off_zn):
+    """Share of the outputs' current that the pair steers, from the holding currents, A.
+
+    Each holding source takes its load's current less its pair branch's, and the
+    copy with its tails off gives the load's current alone.
+    """
+    branches = off_z + off_zn - hold_z - hold_zn
+    if branches <= 0:
+        raise UcslicesError(f"the current into the held outputs came out as {branches:g} A, "
+                            "which is no measurement")
+    share = (hold_z - hold_zn) / branches
+    if not 0 < share <= 1:
+        raise UcslicesError(f"the steered share of the tail came out as {share:g}, outside 0 to 1")
+    return share
+
+
 def chain_figures(text, folder, rates):
     """Chain figures from the chain deck's printed output and the waveforms it wrote to folder."""
     raw = printed(text, CHAIN)
@@ -158,9 +175,8 @@ def chain_figures(text, folder, rates):
     for what, value in (("chain swing of Z", z_swing), ("chain swing of ZN", zn_swing)):
         if value <= 0:
             raise UcslicesError(f"{what} came out as {value:g}, which is no measurement")
-    share = raw["steer_share"]
-    if not 0 < share <= 1:
-        raise UcslicesError(f"the steered share of the tail came out as {share:g}, outside 0 to 1")
+    share = steered_share(raw["steer_hold_z_a"], raw["steer_hold_zn_a"], raw["steer_off_z_a"],
+                          raw["steer_off_zn_a"])
 
     bits = eye.pattern()
     openings = []

@@ -29,7 +29,7 @@ block:
 extract:
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
-# One ngspice process per cell and corner, each with one thread.
+# One ngspice session per cell, mode and part, two at a time, each with one thread.
 char: $(CORNERS:%=char-%)
 
 $(CORNERS:%=char-%): export OMP_NUM_THREADS = 1

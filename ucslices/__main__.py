@@ -19,13 +19,14 @@ def main(argv=None):
     char.add_argument("cells", nargs="*", help="cells to characterise (default: all)")
     char.add_argument("--netlists", default=None, help="folder of CELL.spice (default: build/extracted)")
     char.add_argument("--lefs", default=None, help="folder of CELL.lef (default: build/lef)")
+    char.add_argument("--jobs", type=int, default=None, help="ngspice sessions at a time (default: 2)")
 
     verilog = commands.add_parser("verilog", help="Verilog models from the CML tables and Liberty files")
     verilog.add_argument("cells", nargs="*", help="cells to write (default: all)")
 
     hand = commands.add_parser("hand", help="char table beside the hand sizing figures")
     hand.add_argument("--corner", required=True, choices=["typ", "slow"])
-    hand.add_argument("cells", nargs="*", help="rows to compare (default: every row of the table)")
+    hand.add_argument("cells", nargs="*", help="cells to compare (default: those of the table without modes)")
 
     commands.add_parser("known", help="print the cells that char and verilog know")
 
@@ -40,7 +41,10 @@ def main(argv=None):
             build(args.cell, template_path=args.template)
         elif args.command == "char":
             from .char import cmos, mcml, run_cells
-            run_cells(args.corner, args.cells or [*mcml.CELLS, *cmos.CELLS], netlists=args.netlists, lefs=args.lefs)
+            if args.jobs is not None and args.jobs < 1:
+                raise UcslicesError(f"--jobs {args.jobs} runs nothing, give 1 or more")
+            run_cells(args.corner, args.cells or [*mcml.CELLS, *cmos.CELLS], netlists=args.netlists, lefs=args.lefs,
+                      jobs=args.jobs)
         elif args.command == "verilog":
             from .char.verilog import write_all
             write_all(cells=args.cells)
@@ -48,13 +52,18 @@ def main(argv=None):
             from .char import cmos, mcml
             print(" ".join([*mcml.CELLS, *cmos.CELLS]))
         elif args.command == "hand":
-            from .char import hand, table
-            rows = table.read(f"build/char/mcml_{args.corner}.csv")
-            missing = [cell for cell in args.cells if cell not in rows]
+            from .char import hand, mcml, table
+            path = f"build/char/mcml_{args.corner}.csv"
+            rows = table.read(path)
+            found = {cell for cell, _ in rows}
+            missing = [cell for cell in args.cells if cell not in found]
             if missing:
-                raise UcslicesError(f"build/char/mcml_{args.corner}.csv has no row for {', '.join(missing)}")
-            for cell in args.cells or list(rows):
-                print("\n".join(hand.compare(rows[cell], hand.design(cell))))
+                raise UcslicesError(f"{path} has no row for {', '.join(missing)}")
+            # the hand figures are a buffer's, so a cell with mode bits is compared only when named
+            cells = args.cells or list(dict.fromkeys(cell for cell, mode in rows if mode == mcml.PLAIN))
+            for cell in cells:
+                for row in table.of_cell(rows, cell, path).values():
+                    print("\n".join(hand.compare(row, hand.design(cell))))
     except UcslicesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -24,12 +24,24 @@ RATES_MBPS = [1000, 1500, 2000, 2500, 3000, 3500, 4000, 4500, 5000, 6000, 8000, 
 
 # The chain's PRBS7 eye is tried at these shares of the one-pole estimate from
 # the stage delay, which keeps the runs few, and at 1 Gb/s for its eye at a low rate.
+# A cell whose delay is mostly that of an inner stage, such as ucml_dly's slow
+# path, has sharper edges than one pole of that delay, so its eye can still be
+# open at the highest share. The chain is then run again with the further shares
+# added, up to EYE_TRIES times in all.
 EYE_SHARES = (0.75, 1.0, 1.3)
+EYE_FURTHER = (1.3, 1.7)
+EYE_TRIES = 3
 EYE_LOW_MBPS = 1000
 
 # the template's two parts, in this order, each after a line "*** NAME"
 PARTS = ("stage", "chain")
 PART = re.compile(r"^\*\*\* (\S+)[ \t]*$", re.MULTILINE)
+
+# ngspice sessions at a time, as CI has two cores
+JOBS = 2
+
+# figures that an inverting mode, run with Z and ZN swapped, gives of the other output or edge
+SWAPPED = (("delay_rise_ps", "delay_fall_ps"), ("z_rise_ps", "zn_rise_ps"), ("z_fall_ps", "zn_fall_ps"))
 
 
 def _relative(path):
@@ -39,11 +51,11 @@ def _relative(path):
         return str(path)
 
 
-def _includes(spec, netlist):
+def _includes(spec, netlist, mode):
     """.include lines of the cell's netlist and, when the lane load is another cell, of that one's."""
     netlist = Path(netlist)
     lines = [f".include {netlist.resolve()}"]
-    wrapped = spec.wrapper()
+    wrapped = spec.wrapper(mode)
     if wrapped:
         lines.append(wrapped[1])
     if spec.gate != spec.name:
@@ -55,18 +67,26 @@ def _includes(spec, netlist):
     return "\n".join(lines)
 
 
-def eye_rates(delay_ps):
-    """PRBS7 rates of the chain, Mb/s, from the stage's slower delay."""
+def eye_rates(delay_ps, further=0):
+    """PRBS7 rates of the chain, Mb/s, from the stage's slower delay.
+
+    Each step of further adds the EYE_FURTHER shares once more, scaled by the highest share so far.
+    """
     estimate = hand.eye_rate_gbps(delay_ps) * 1000
-    tried = {int(round(estimate * share, -1)) for share in EYE_SHARES}
+    shares = list(EYE_SHARES)
+    for _ in range(further):
+        top = shares[-1]
+        shares += [top * share for share in EYE_FURTHER]
+    tried = {int(round(estimate * share, -1)) for share in shares}
     return [EYE_LOW_MBPS, *sorted(rate for rate in tried if rate > EYE_LOW_MBPS)]
 
 
-def deck(spec, corner, netlist, part, template=TEMPLATE, prbs_rates=None):
-    """One part's characterisation deck of a cell at one corner, from the template.
+def deck(spec, corner, netlist, part, template=TEMPLATE, prbs_rates=None, mode=None):
+    """One part's characterisation deck of a cell in one mode at one corner, from the template.
 
     The chain part needs its PRBS7 rates, Mb/s.
     """
+    mode = mode or spec.modes[0]
     try:
         text = Path(template).read_text()
     except OSError as error:
@@ -74,7 +94,7 @@ def deck(spec, corner, netlist, part, template=TEMPLATE, prbs_rates=None):
     if spec.gates < 2:
         raise UcslicesError(f"{spec.name}: a lane load of {spec.gates} gates leaves the chain no extra gate")
 
-    wrapped = spec.wrapper()
+    wrapped = spec.wrapper(mode)
     fill = {
         "CELL": wrapped[0] if wrapped else spec.name,
         "CORNER": corner.name,
@@ -82,7 +102,7 @@ def deck(spec, corner, netlist, part, template=TEMPLATE, prbs_rates=None):
         "TEMP": f"{corner.temp:g}",
         "VDD": f"{corner.vdd:g}",
         "VSW": f"{STEP_V:g}",
-        "INCLUDES": _includes(spec, netlist),
+        "INCLUDES": _includes(spec, netlist, mode),
         "GATE": spec.gate,
         "GATES": str(spec.gates),
         "EXTRA": str(spec.gates - 1),
@@ -143,43 +163,77 @@ def simulate(text, folder):
     return result.stdout
 
 
-def characterise(corner_name, netlist, build, cell=CELL):
-    """One corner's row of the CML table for an MCML cell on the given netlist.
+def characterise(corner_name, netlist, build, cell=CELL, mode=None):
+    """One corner's row of the CML table for an MCML cell in one mode, on the given netlist.
 
     The stage part runs first and the chain part next, each in its own ngspice session.
     """
     spec, corner = mcml.cell(cell), find_corner(corner_name)
+    mode = spec.mode(mode) if mode else spec.modes[0]
     netlist = Path(netlist)
     if not netlist.is_file():
         raise UcslicesError(
             f"{_relative(netlist)} is missing; run signoff extract signoff/ucslices.toml {cell}")
 
-    folder = Path(build) / "char" / f"{cell}_{corner.name}"
-    output = simulate(deck(spec, corner, netlist, "stage"), folder)
+    name = cell if mode.name == mcml.PLAIN else f"{cell}_{mode.name}"
+    folder = Path(build) / "char" / f"{name}_{corner.name}"
+    output = simulate(deck(spec, corner, netlist, "stage", mode=mode), folder)
     try:
         row = measure.figures(output, RATES_MBPS, STEP_V)
     except UcslicesError as error:
         raise UcslicesError(f"{error} (log in {_relative(folder / 'run.log')})") from None
 
-    rates = eye_rates(max(row["delay_rise_ps"], row["delay_fall_ps"]))
-    folder = Path(build) / "char" / f"{cell}_{corner.name}_chain"
-    output = simulate(deck(spec, corner, netlist, "chain", prbs_rates=rates), folder)
-    try:
-        row.update(measure.chain_figures(output, folder, rates))
-    except UcslicesError as error:
-        raise UcslicesError(f"{error} (log in {_relative(folder / 'run.log')})") from None
+    folder = Path(build) / "char" / f"{name}_{corner.name}_chain"
+    for further in range(EYE_TRIES):
+        rates = eye_rates(max(row["delay_rise_ps"], row["delay_fall_ps"]), further)
+        output = simulate(deck(spec, corner, netlist, "chain", prbs_rates=rates, mode=mode), folder)
+        try:
+            row.update(measure.chain_figures(output, folder, rates))
+            break
+        except eye.StillOpen as error:
+            if further + 1 == EYE_TRIES:
+                raise UcslicesError(f"{error}, after {EYE_TRIES} tries (log in {_relative(folder / 'run.log')})") \
+                    from None
+        except UcslicesError as error:
+            raise UcslicesError(f"{error} (log in {_relative(folder / 'run.log')})") from None
 
-    row.update(cell=cell, corner=corner.name, netlist=_relative(netlist),
+    if mode.inverts:
+        row = unswapped(row)
+    row.update(cell=cell, mode=mode.name, corner=corner.name, netlist=_relative(netlist),
                vdd_v=corner.vdd, temp_c=corner.temp)
     return row
 
 
-def run(corner, netlist=None, build=None, cell=CELL):
-    """Write build/char/mcml_CORNER.csv for one cell."""
+def unswapped(row):
+    """Figures of a row measured with Z and ZN swapped, given back for the cell's own Z and ZN."""
+    row = dict(row)
+    for first, second in SWAPPED:
+        row[first], row[second] = row[second], row[first]
+    return row
+
+
+def _pooled(jobs, tasks):
+    """Results of the (key, function, arguments) tasks by key, jobs at a time; the first error is raised."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs or JOBS, len(tasks) or 1))) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, function, arguments in tasks}
+    errors = [future.exception() for future in futures.values() if future.exception()]
+    for error in errors:
+        if not isinstance(error, UcslicesError):
+            raise error
+    if errors:
+        others = len(errors) - 1
+        more = f" ({others} other {'run' if others == 1 else 'runs'} failed too)" if others else ""
+        raise UcslicesError(f"{errors[0]}{more}")
+    return {key: future.result() for key, future in futures.items()}
+
+
+def run(corner, netlist=None, build=None, cell=CELL, jobs=None):
+    """Write build/char/mcml_CORNER.csv for one cell, a row for each of its modes."""
     build = Path(build) if build else ROOT / "build"
     netlist = Path(netlist) if netlist else ROOT / "build" / "extracted" / f"{cell}.spice"
-    row = characterise(corner, netlist, build, cell)
-    path = table.write(build / "char" / f"mcml_{corner}.csv", [row])
+    tasks = [(mode.name, characterise, (corner, netlist, build, cell, mode.name)) for mode in mcml.cell(cell).modes]
+    rows = _pooled(jobs, tasks)
+    path = table.write(build / "char" / f"mcml_{corner}.csv", list(rows.values()))
     print(f"wrote {_relative(path)}")
     return path
 
@@ -214,10 +268,10 @@ def characterise_cmos(name, corner_name, netlist, lef, build, slews=None, loads=
 
 
 def run_cells(corner, cells, build=None, netlists=None, lefs=None, jobs=None, slews=None, loads=None):
-    """Characterise cells at one corner, one thread each side by side.
+    """Characterise cells at one corner, jobs ngspice sessions at a time.
 
-    The MCML cells go to build/char/mcml_CORNER.csv and the CMOS cells to
-    build/lib/ucslices_CORNER.lib.
+    Every mode of an MCML cell is a run of its own. The MCML cells go to
+    build/char/mcml_CORNER.csv and the CMOS cells to build/lib/ucslices_CORNER.lib.
     """
     from . import cmos, liberty
 
@@ -231,27 +285,22 @@ def run_cells(corner, cells, build=None, netlists=None, lefs=None, jobs=None, sl
             raise UcslicesError(f"{name} is not characterised here, expected some of {', '.join(known)}")
     cells = list(dict.fromkeys(cells))
 
-    def one(name):
+    tasks = []
+    for name in cells:
         if name in mcml.CELLS:
-            return characterise(corner, netlists / f"{name}.spice", build, name)
-        return characterise_cmos(name, corner, netlists / f"{name}.spice", lefs / f"{name}.lef", build, slews, loads)
-
-    with ThreadPoolExecutor(max_workers=jobs or len(cells) or 1) as pool:
-        futures = {name: pool.submit(one, name) for name in cells}
-    errors = [future.exception() for future in futures.values() if future.exception()]
-    for error in errors:
-        if not isinstance(error, UcslicesError):
-            raise error
-    if errors:
-        others = len(errors) - 1
-        more = f" ({others} other {'cell' if others == 1 else 'cells'} failed too)" if others else ""
-        raise UcslicesError(f"{errors[0]}{more}")
+            for mode in mcml.cell(name).modes:
+                tasks.append(((name, mode.name), characterise,
+                              (corner, netlists / f"{name}.spice", build, name, mode.name)))
+        else:
+            tasks.append(((name, None), characterise_cmos,
+                          (name, corner, netlists / f"{name}.spice", lefs / f"{name}.lef", build, slews, loads)))
+    results = _pooled(jobs, tasks)
 
     written = []
-    rows = [futures[name].result() for name in cells if name in mcml.CELLS]
+    rows = [row for (name, _), row in results.items() if name in mcml.CELLS]
     if rows:
         written.append(table.write(build / "char" / f"mcml_{corner}.csv", rows))
-    found = [futures[name].result() for name in cells if name in cmos.CELLS]
+    found = [result for (name, _), result in results.items() if name in cmos.CELLS]
     if found:
         written.append(liberty.write(build / "lib" / f"ucslices_{corner}.lib", find_corner(corner), found,
                                      _relative(netlists), slews or cmos.SLEWS_NS, loads or cmos.LOADS_PF))

@@ -26,6 +26,10 @@ PHASES = 32
 OPEN = 0.5
 
 
+class StillOpen(UcslicesError):
+    """The eye is open at every rate tried, so the rates must go higher."""
+
+
 def prbs7(count, seed=SEED):
     """count bits of PRBS7 from a nonzero 7-bit start state."""
     if not 0 < seed < 128:
@@ -140,6 +144,6 @@ def crossing(rates, openings, full):
         if value < limit:
             return low_rate + (rate - low_rate) * (low_open - limit) / (low_open - value)
         low_rate, low_open = rate, value
-    raise UcslicesError(
+    raise StillOpen(
         f"the eye is open by {OPEN:.0%} of the swing at every rate up to {low_rate:g} Mb/s, "
         "so the list of rates must go higher")

@@ -11,6 +11,21 @@ SWING_V = 0.34
 # the ports of a buffer, as every characterisation deck instantiates a cell
 BUFFER_PORTS = ("A", "AN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS")
 
+# mode name of a cell that has no mode bits
+PLAIN = "-"
+
+
+@dataclass(frozen=True)
+class Mode:
+    """One setting of a cell's mode bits, each held at a rail, under which it runs as a buffer.
+
+    An inverting mode (Z follows AN) is run with the cell's outputs swapped, so
+    that the deck still sees a buffer, and its figures are swapped back.
+    """
+    name: str = PLAIN
+    held: tuple = ()
+    inverts: bool = False
+
 
 @dataclass(frozen=True)
 class Mcml:
@@ -21,23 +36,37 @@ class Mcml:
     gate: str = "ucml_buf"
     gates: int = 3
     wire_ff: float = 2.0
-    # The cell's own ports, and the rail that holds each one a buffer lacks, so
-    # that the cell runs as a buffer (a mode bit, or a feed-through).
+    # The cell's own ports, the rail that holds each port a buffer lacks in every
+    # mode (a feed-through), and the modes, one table row each.
     ports: tuple = BUFFER_PORTS
     held: tuple = ()
+    modes: tuple = (Mode(),)
 
-    def wrapper(self):
-        """A buffer-shaped subcircuit around the cell, or None when it is one."""
-        if self.ports == BUFFER_PORTS:
+    def mode(self, name):
+        for mode in self.modes:
+            if mode.name == name:
+                return mode
+        raise UcslicesError(f"{self.name} has no mode {name!r}, expected one of "
+                            f"{', '.join(mode.name for mode in self.modes)}")
+
+    def wrapper(self, mode=None):
+        """A buffer-shaped subcircuit around the cell in one mode, or None when it is a buffer."""
+        mode = mode or self.modes[0]
+        if self.ports == BUFFER_PORTS and not mode.held and not mode.inverts:
             return None
         held = dict(self.held)
+        for port, rail in mode.held:
+            if port in held:
+                raise UcslicesError(f"{self.name}: port {port} is held in every mode and in mode {mode.name}")
+            held[port] = rail
         missing = [port for port in BUFFER_PORTS if port not in self.ports]
         if missing:
             raise UcslicesError(f"{self.name}: no port {', '.join(missing)}, which every deck connects")
+        swapped = {"Z": "ZN", "ZN": "Z"} if mode.inverts else {}
         nodes = []
         for port in self.ports:
             if port in BUFFER_PORTS:
-                nodes.append(port)
+                nodes.append(swapped.get(port, port))
             elif held.get(port) in ("VDD", "VSS"):
                 nodes.append(held[port])
             else:
@@ -50,20 +79,30 @@ class Mcml:
         ])
 
 
-# ucml_xor2 runs with B = 0, so Z = A. ucml_dly at its fast setting runs as a
-# buffer too, but stays out of CELLS: the chain's steering probe reads a
-# buffer's tail node, which ucml_dly does not have (signoff/pending).
-DLY = Mcml("ucml_dly", function="delay",
-           ports=("A", "AN", "FAST", "FASTN", "SLOW", "SLOWN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"),
-           held=(("FAST", "VDD"), ("FASTN", "VSS"), ("SLOW", "VSS"), ("SLOWN", "VDD")))
+def _held(**levels):
+    return tuple((port, "VDD" if level else "VSS") for port, level in levels.items())
+
+
+# B = 1 inverts, so that row is run with Z and ZN swapped. FEED and FEEDN only
+# cross the cell.
 XOR2 = Mcml("ucml_xor2", function="xor",
             ports=("A", "AN", "B", "BN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS", "FEED", "FEEDN"),
-            held=(("B", "VSS"), ("BN", "VDD"), ("FEED", "VDD"), ("FEEDN", "VDD")))
+            held=(("FEED", "VDD"), ("FEEDN", "VDD")),
+            modes=(Mode("b0", _held(B=0, BN=1)), Mode("b1", _held(B=1, BN=0), inverts=True)))
+
+# the four legal settings of FAST and SLOW, named as in the ucml_dly bench
+DLY = Mcml("ucml_dly", function="delay",
+           ports=("A", "AN", "FAST", "FASTN", "SLOW", "SLOWN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"),
+           modes=(Mode("fast", _held(FAST=1, FASTN=0, SLOW=0, SLOWN=1)),
+                  Mode("slow", _held(FAST=0, FASTN=1, SLOW=1, SLOWN=0)),
+                  Mode("mid", _held(FAST=1, FASTN=0, SLOW=1, SLOWN=0)),
+                  Mode("mid0", _held(FAST=0, FASTN=1, SLOW=0, SLOWN=1))))
 
 CELLS = {cell.name: cell for cell in (
     Mcml("ucml_buf"),
     Mcml("ucml_buf2"),
     XOR2,
+    DLY,
 )}
 
 

@@ -8,7 +8,8 @@ from .measure import number
 
 # Column, unit and decimals kept in the file. The swing, delays, edges and
 # stage rate are those of one stage driven by a copy of itself, the chain
-# figures those of the fifth stage of a chain.
+# figures those of the fifth stage of a chain. Rise and fall are those of
+# Z - ZN, whichever edge of A - AN causes them.
 FIGURES = [
     ("swing_v", "V", 4),
     ("tail_ua", "uA", 2),
@@ -29,7 +30,7 @@ FIGURES = [
     ("temp_c", "C", 0),
 ]
 
-COLUMNS = ["cell", "corner", "netlist"] + [name for name, _, _ in FIGURES]
+COLUMNS = ["cell", "mode", "corner", "netlist"] + [name for name, _, _ in FIGURES]
 
 
 def write(path, rows):
@@ -39,14 +40,14 @@ def write(path, rows):
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
-            cells = [row["cell"], row["corner"], row["netlist"]]
+            cells = [row["cell"], row["mode"], row["corner"], row["netlist"]]
             cells += [f"{row[name]:.{decimals}f}" for name, _, decimals in FIGURES]
             writer.writerow(cells)
     return path
 
 
 def read(path):
-    """Rows of a CML table by cell name, with every figure a float."""
+    """Rows of a CML table by (cell, mode), with every figure a float."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -63,21 +64,31 @@ def read(path):
     for line, record in enumerate(reader, start=2):
         if None in record or None in record.values():
             raise UcslicesError(f"{path}:{line}: the row does not have {len(header)} fields")
-        cell = record["cell"].strip()
+        cell, mode = record["cell"].strip(), record["mode"].strip()
         if not cell:
             raise UcslicesError(f"{path}:{line}: no cell name")
-        if cell in rows:
-            raise UcslicesError(f"{path}:{line}: {cell} appears twice")
-        row = {"cell": cell, "corner": record["corner"].strip(), "netlist": record["netlist"].strip()}
+        if not mode:
+            raise UcslicesError(f"{path}:{line}: {cell} has no mode")
+        if (cell, mode) in rows:
+            raise UcslicesError(f"{path}:{line}: {cell} in mode {mode} appears twice")
+        row = {"cell": cell, "mode": mode, "corner": record["corner"].strip(), "netlist": record["netlist"].strip()}
         for name, _, _ in FIGURES:
             try:
                 row[name] = number(name, record[name].strip())
             except UcslicesError as error:
                 raise UcslicesError(f"{path}:{line}: {error}") from None
-        rows[cell] = row
+        rows[(cell, mode)] = row
     if not rows:
         raise UcslicesError(f"{path}: no rows")
     return rows
+
+
+def of_cell(rows, cell, path):
+    """{mode: row} of one cell, from rows as read() gives them."""
+    found = {mode: row for (name, mode), row in rows.items() if name == cell}
+    if not found:
+        raise UcslicesError(f"{path} has no row for {cell}")
+    return found
 
 
 def slower_edge(row):

@@ -918,3 +918,40 @@ def test_further_eye_rates_keep_the_first_ones():
     first, second = eye_rates(169.7), eye_rates(169.7, 1)
     assert first == [1000, 1320, 1710]
     assert second[:3] == first and second[3:] == [2230, 2910]
+
+
+# hand command on a table with modes
+
+def hand_rows(tmp_path, monkeypatch, argv):
+    from ucslices.__main__ import main
+
+    rows = [ROW, dict(ROW, cell="ucml_xor2", mode="b0"), dict(ROW, cell="ucml_xor2", mode="b1")]
+    table.write(tmp_path / "build" / "char" / "mcml_typ.csv", rows)
+    monkeypatch.chdir(tmp_path)
+    compared = []
+    monkeypatch.setattr(hand, "design", lambda cell: cell)
+    monkeypatch.setattr(hand, "compare", lambda row, design: compared.append((row["cell"], row["mode"])) or [])
+    return main(argv), compared
+
+
+def test_hand_takes_the_cells_without_modes(tmp_path, monkeypatch):
+    assert hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ"]) == (0, [("ucml_buf", "-")])
+
+
+def test_hand_of_a_named_cell_takes_each_mode(tmp_path, monkeypatch):
+    status, compared = hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ", "ucml_xor2"])
+    assert (status, compared) == (0, [("ucml_xor2", "b0"), ("ucml_xor2", "b1")])
+
+
+def test_hand_of_a_cell_without_rows_fails(tmp_path, monkeypatch, capsys):
+    status, compared = hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ", "ucml_dly"])
+    assert status == 1 and compared == []
+    assert "no row for ucml_dly" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_char_without_sessions_fails(jobs, capsys):
+    from ucslices.__main__ import main
+
+    assert main(["char", "--corner", "typ", "--jobs", jobs, "ucml_buf"]) == 1
+    assert "runs nothing" in capsys.readouterr().err

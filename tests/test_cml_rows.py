@@ -7,8 +7,8 @@ from ucslices.char import ROOT, hand, mcml, table
 CORNERS = ("typ", "slow")
 
 # ucml_dly's step, slow setting less fast setting and the smaller of the two
-# edges, from its own bench (run A of its datasheet, signoff sim ucml_dly), ps
-BENCH_STEP_PS = {"typ": 48.0, "slow": 52.4}
+# edges, from its own bench (signoff sim signoff/ucslices.toml ucml_dly), ps
+BENCH_STEP_PS = {"typ": 48.9, "slow": 53.3}
 
 
 def rows(corner):

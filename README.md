@@ -7,10 +7,10 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 | Cell | Function | State |
 |---|---|---|
 | ucml_buf | Z = A | built at the first design point (0.30 V): drc, lvs, pex, lef, logic and swing pass in `signoff run`; the chosen point of `doc/speed.md` and its second drive ucml_buf2 are not built yet |
-| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original and its swing rows pass in `signoff run`; logic waits for its Verilog model |
+| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original, logic and its swing rows pass in `signoff run`; CML table rows with B at 0 and at 1 |
 | ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
 | ucml_mux2 | Z = S ? D1 : D0 | pending |
-| ucml_dly | Z = A, delay set by FAST and SLOW | built: drc, lvs, pex, lef, original, its four spec rows and its planted fault pass in `signoff run`; logic waits for its Verilog model; 88 sites, 159.7 um2 |
+| ucml_dly | Z = A, delay set by FAST and SLOW | built: drc, lvs, pex, lef, original, logic, its four spec rows and its planted fault pass in `signoff run`; CML table rows at its four settings; 88 sites, 159.7 um2 |
 | ucml_bias | VBN and VBP from IREF, swing held by a replica loop | pending |
 | ucml_tap | lane supply and bias entry, well ties, bias decoupling | pending |
 | ucml_end | closes a lane | pending |
@@ -66,9 +66,9 @@ Every command writes only under `build/`.
 | Command | Writes |
 |---|---|
 | `python -m ucslices build CELL` | build/gds/CELL.gds, build/lef/CELL.lef |
-| `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, one ngspice session per cell |
+| `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells, a row for each mode, and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, two ngspice sessions at a time (`--jobs N`) |
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
-| `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
+| `python -m ucslices hand --corner C [CELL ...]` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value. Without cell names it takes the cells without modes |
 | `python -m ucslices.post greater NAME SOURCE ...` | nothing. It prints `NAME = value`, the greater of the SOURCE figures that a bench printed in `$SIGNOFF_DIR/run.log` (`lesser` picks the lesser, `--log FILE` reads another log). `signoff` runs it after the ls_up benches |
 | `python -m ucslices slice --lanes N` | not written yet: tiled core and OpenROAD block under build/block/, build/lef/slice_N.lef |
 | `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | not written yet: build/ssn/ rows of peak-to-peak supply and output noise |

@@ -1,8 +1,8 @@
 # The CML table
 
-The MCML cells have no Liberty. Their timing and swing are kept in one CSV table per corner, build/char/mcml_typ.csv and mcml_slow.csv, with one row per cell. `python -m ucslices char --corner C` writes it from the extracted netlists, and `python -m ucslices verilog` takes the specify delays of the cells' Verilog models from it.
+The MCML cells have no Liberty. Their timing and swing are kept in one CSV table per corner, build/char/mcml_typ.csv and mcml_slow.csv, with one row per cell and mode. `python -m ucslices char --corner C` writes it from the extracted netlists, and `python -m ucslices verilog` takes the specify delays of the cells' Verilog models from it.
 
-Each cell is run in two ngspice sessions, one after the other in the same thread, so a corner of two MCML cells takes two threads. Both sessions are made from benches/char_mcml.sp. Its head holds the corner, the netlists and the ideal replica fixture that stands in for ucml_bias. The stage part measures one gate driven by a copy of itself, and the chain part measures five gates in a row. The deck, its log and what it wrote are left in build/char/CELL_C/ and build/char/CELL_C_chain/.
+Each row is run in two ngspice sessions, one after the other in the same thread, and the command runs two rows at a time (`--jobs` sets another count). Both sessions are made from benches/char_mcml.sp. Its head holds the corner, the netlists and the ideal replica fixture that stands in for ucml_bias. The stage part measures one gate driven by a copy of itself, and the chain part measures five gates in a row. The deck, its log and what it wrote are left in build/char/CELL_C/ and build/char/CELL_C_chain/, or build/char/CELL_MODE_C/ and build/char/CELL_MODE_C_chain/ for a cell with modes.
 
 ## Lane load
 
@@ -17,9 +17,27 @@ CELLS = {cell.name: cell for cell in (
 
 The load gates stay of ucml_buf's size for every cell, so a stronger drive sees the same load and its gain shows in the chain. The deck then includes build/extracted/ucml_buf.spice beside the cell's own netlist. The Makefile asks `python -m ucslices known` for the list.
 
+## Modes
+
+Every deck instantiates a buffer, with the ports A, AN, Z, ZN, VBN, VBP, VDD and VSS. A cell with mode bits is wrapped in a subcircuit of that shape, which ties each mode bit to VDD or VSS, and each setting of its mode bits is a mode with a row of its own. Feed-through ports are tied to VDD in every mode.
+
+| Cell | Mode | Held | Z |
+|---|---|---|---|
+| ucml_buf, ucml_buf2 | - | | A |
+| ucml_xor2 | b0 | B = 0, BN = 1 | A |
+| ucml_xor2 | b1 | B = 1, BN = 0 | !A |
+| ucml_dly | fast | FAST = 1, SLOW = 0 | A |
+| ucml_dly | slow | FAST = 0, SLOW = 1 | A |
+| ucml_dly | mid | FAST = 1, SLOW = 1 | A |
+| ucml_dly | mid0 | FAST = 0, SLOW = 0 | A |
+
+FASTN and SLOWN are always held at the other rail from FAST and SLOW. In the b1 mode ucml_xor2 inverts, so the wrapper connects the cell's ZN to the deck's Z and its Z to the deck's ZN, and the deck measures a buffer as usual. The command then swaps the two outputs' edges and the rise and fall delays back, so that every row gives the edges of the cell's own Z and ZN, and rise and fall are those of Z - ZN.
+
+The Verilog model of ucml_xor2 takes each delay from A as the worse of b0 and b1, since B only sets the polarity. ucml_dly's model gives each setting its own delays, as a path under the condition on FAST and SLOW. Neither model has delays from its mode bits. Both give x on Z and ZN where a pair of mode bits sits at one level (B = BN, FAST = FASTN = 0 or SLOW = SLOWN = 0), because the outputs then sit level or both high. FAST = FASTN = 1 (or SLOW = SLOWN = 1) splits that half tail between the two paths, and Z still follows A there.
+
 ## Stage figures
 
-The DUT is driven by a copy of itself from an ideal 0.30 V CML source with 20 ps edges, and it drives one lane load. A single slow step (one rise, one fall, 2 ns apart) gives the levels, the tail current, the delays and the edges. The 1010 rate is tried at each rate of a fixed list from 1 Gb/s up, and the deck stops at the first rate whose differential peak to peak falls below 90% of the full swing.
+The DUT is driven by a copy of itself from an ideal 0.34 V CML source with 20 ps edges, and it drives one lane load. A single slow step (one rise, one fall, 2 ns apart) gives the levels, the tail current, the delays and the edges. The 1010 rate is tried at each rate of a fixed list from 1 Gb/s up, and the deck stops at the first rate whose differential peak to peak falls below 90% of the full swing.
 
 The copy of the load that measures its charge and the copy of the cell that gives the own capacitance are dropped from the runs that do not need them (a `.if` on the parameter phase, which the control part raises before it parses the deck again). The same is done with the chain's held copy after its DC sweep. Every extracted copy costs the same time in a transient, whether it switches or not. Dropping them moves the 1010 peak to peak at 1 Gb/s from 0.594 V to 0.587 V, nearer the settled 0.580 V, most likely because the copy of the load no longer switches on the fixture's shared bias lines. The stage rate stays at 2.50 Gb/s at both corners.
 
@@ -27,47 +45,65 @@ The copy of the load that measures its charge and the copy of the cell that give
 
 Five copies of the cell are put in a chain from an ideal CML source. Each output carries the next copy, two more lane gates and the wire, and a sixth copy loads the fifth. The settled swing comes from two DC operating points, with the source low and then high, and is the smaller swing of the fifth stage's two outputs.
 
-The steered share is read from a further copy whose two outputs are held at VDD - Vsw/2 by ideal sources. Its loads then carry equal currents, so the difference of the two holding currents over the tail current is the share of the tail that the pair steers. It is read with the chain's settled swing at the copy's input.
+The steered share is read from a further copy whose two outputs are held at VDD - Vsw/2 by ideal sources. Its loads then carry equal currents, so the difference of the two holding currents is the difference of the pair's branch currents. A second copy with VBN at 0 V has its outputs held at the same level, and its holding currents are the loads' currents alone. The two copies together give the current that the pairs on Z and ZN carry, and the share is the difference of the branch currents over that sum. It is read with the chain's settled swing at the copy's input. The share takes nothing but output currents, so it holds for a cell whose VSS current has more in it than the output pair's tail, such as ucml_dly with the first stage of its slow path. For ucml_buf the old share, over the held copy's VSS current, and the new one are both 99.4% at typ.
 
 The eye uses PRBS7 (x^7 + x^6 + 1, start state 0x7F). The source sends the period's last 8 bits, the whole period of 127 bits and then its first 8 bits, and the fifth stage's differential output is written to eye_RATE. The opening is vertical, at the eye centre, over the 127 bits after the lead. Each of those bits is sampled at one lag after the middle of the source's bit, and the opening at that lag is the least sample of the ones less the greatest sample of the zeros. The eye centre is the lag, in steps of UI/32 up to 8 UI, where the opening is largest, so the chain's own delay is taken out. The eye rate is where the opening falls through half of the chain's settled full differential swing (the swing of Z plus that of ZN), interpolated linearly between the two rates tried that bracket it.
 
-The PRBS runs take most of the time (about 18 s each for ucml_buf, against 27 s for the whole stage part), so only four are made: 1 Gb/s, and 0.75, 1.0 and 1.3 times the one-pole estimate from the stage delay (see the hand figures below). The run fails when the eye is still half open at the highest rate or no longer at 1 Gb/s.
+The PRBS runs take most of the time (about 18 s each for ucml_buf, against 27 s for the whole stage part), so only four are made: 1 Gb/s, and 0.75, 1.0 and 1.3 times the one-pole estimate from the stage delay (see the hand figures below). The estimate is low for a cell whose delay is mostly that of an inner stage. ucml_dly at its slow setting has edges as sharp as at its fast setting, and its eye is still half open at 1.3 times the estimate. When that happens the chain part is run again with 1.3 and 1.7 times the highest share added, and once more after that. The run fails when the eye is still half open after three runs, or no longer at 1 Gb/s.
 
 ## Columns
 
 | Column | Unit | Figure |
 |---|---|---|
+| cell, mode | | the cell and its mode, - for a cell without mode bits |
 | swing_v | V | stage: smaller swing of Z and ZN |
-| tail_ua | uA | stage: DUT supply current with Z high |
-| load_ff | fF | lane load on one output, its charge over a 0.30 V step |
+| tail_ua | uA | stage: DUT supply current with Z high (for ucml_dly, both half tails and the slow path's first stage) |
+| load_ff | fF | lane load on one output, its charge over a 0.34 V step |
 | self_ff | fF | own output capacitance a side, from an AC current at 1 GHz |
-| delay_rise_ps, delay_fall_ps | ps | stage: differential input to differential output, zero crossings |
+| delay_rise_ps, delay_fall_ps | ps | stage: differential input to the rise or fall of Z - ZN, zero crossings |
 | z_rise_ps, z_fall_ps, zn_rise_ps, zn_fall_ps | ps | stage: single-ended 20% to 80% edges of Z and ZN |
 | stage_rate_gbps | Gb/s | stage: highest 1010 rate of the list up to which one stage keeps 90% of its swing |
 | chain_swing_v | V | chain: settled swing of the fifth stage, smaller of Z and ZN |
-| steer_pct | % | chain: share of the tail steered with the settled swing at the input |
+| steer_pct | % | chain: share of the output pairs' current steered with the settled swing at the input |
 | eye_low_v | V | chain: PRBS7 eye opening of the fifth stage at 1 Gb/s |
 | eye_rate_gbps | Gb/s | chain: PRBS7 rate at which the fifth stage's eye is open by half its full swing |
 | vdd_v, temp_c | V, C | corner |
 
 ## Results
 
-The figures below are those of the extracted ucml_buf on the ideal fixture, from `python -m ucslices char --corner typ` and `--corner slow`.
+The figures below are those of the extracted cells on the ideal fixture, from `python -m ucslices char --corner typ ucml_buf ucml_buf2 ucml_xor2 ucml_dly` and the same with `--corner slow`. The lane load (load_ff) is 25.2 fF at typ and 24.5 fF at slow in every row.
 
-| Figure | typ | slow |
-|---|---|---|
-| swing_v (V) | 0.290 | 0.281 |
-| tail_ua (uA) | 109.6 | 101.8 |
-| delay_rise_ps, delay_fall_ps | 70.9, 72.1 | 75.7, 76.8 |
-| z_rise_ps, z_fall_ps | 96.3, 188.7 | 107.8, 189.2 |
-| zn_rise_ps, zn_fall_ps | 110.1, 255.7 | 122.6, 249.8 |
-| stage_rate_gbps | 2.50 | 2.50 |
-| chain_swing_v (V) | 0.289 | 0.276 |
-| steer_pct | 98.2 | 95.5 |
-| eye_low_v (V) | 0.561 | 0.534 |
-| eye_rate_gbps | 2.87 | 2.65 |
+typ (mos_tt, 1.20 V, 25 C):
 
-A falling output is about twice as slow as a rising one. The loads are in triode, and their incremental resistance at the full drop is about twice the R that the replica loop sets, so the last part of a fall settles slowly. ZN's edges are slower than Z's on the extracted netlist only. On the schematic (`python -m ucslices.char.standin --corner typ`) both outputs rise in 81.5 ps and fall in 171.9 ps, and the chain's eye rate is 3.61 Gb/s. We take the difference to come from the layout's extra capacitance on AN (1.34 fF to VBP against 0.08 fF on A), which slows the falling input of every stage that drives ZN low, but no run has isolated it yet.
+| Cell | Mode | swing_v | tail_ua | self_ff | delay_rise_ps, delay_fall_ps | z_rise_ps, z_fall_ps | zn_rise_ps, zn_fall_ps | stage_rate_gbps | chain_swing_v | steer_pct | eye_low_v | eye_rate_gbps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ucml_buf | - | 0.336 | 119.3 | 9.1 | 72.4, 73.5 | 94.7, 189.0 | 121.0, 335.9 | 2.50 | 0.336 | 99.4 | 0.633 | 2.83 |
+| ucml_buf2 | - | 0.336 | 237.9 | 17.9 | 45.1, 46.1 | 62.9, 106.5 | 79.0, 224.5 | 4.00 | 0.336 | 99.4 | 0.635 | 4.09 |
+| ucml_xor2 | b0 | 0.320 | 117.7 | 22.7 | 84.7, 91.2 | 140.6, 235.4 | 165.5, 358.1 | 1.50 | 0.319 | 99.1 | 0.576 | 2.01 |
+| ucml_xor2 | b1 | 0.320 | 117.7 | 20.0 | 87.5, 90.5 | 161.7, 393.8 | 146.8, 207.7 | 1.50 | 0.319 | 99.1 | 0.569 | 2.01 |
+| ucml_dly | fast | 0.318 | 178.0 | 30.6 | 112.3, 113.6 | 183.2, 299.3 | 192.7, 392.4 | 1.00 | 0.317 | 99.0 | 0.545 | 1.72 |
+| ucml_dly | slow | 0.320 | 178.1 | 29.8 | 163.1, 169.7 | 173.4, 322.8 | 180.1, 351.9 | 1.50 | 0.320 | 99.4 | 0.589 | 1.84 |
+| ucml_dly | mid | 0.338 | 180.0 | 30.7 | 128.5, 132.5 | 169.6, 284.4 | 181.5, 332.3 | 1.50 | 0.338 | 99.8 | 0.623 | 2.04 |
+| ucml_dly | mid0 | 0.338 | 180.0 | 30.7 | 128.5, 132.5 | 169.6, 284.3 | 181.5, 332.4 | 1.50 | 0.338 | 99.8 | 0.623 | 2.04 |
+
+slow (mos_ss, 1.08 V, 125 C):
+
+| Cell | Mode | swing_v | tail_ua | self_ff | delay_rise_ps, delay_fall_ps | z_rise_ps, z_fall_ps | zn_rise_ps, zn_fall_ps | stage_rate_gbps | chain_swing_v | steer_pct | eye_low_v | eye_rate_gbps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ucml_buf | - | 0.329 | 112.2 | 8.9 | 77.0, 78.5 | 105.6, 188.7 | 133.9, 317.5 | 2.50 | 0.328 | 98.3 | 0.624 | 2.64 |
+| ucml_buf2 | - | 0.329 | 223.9 | 17.4 | 48.5, 49.9 | 70.9, 109.8 | 88.2, 209.4 | 4.00 | 0.328 | 98.3 | 0.646 | 3.79 |
+| ucml_xor2 | b0 | 0.311 | 110.5 | 21.9 | 91.3, 98.0 | 158.4, 242.4 | 184.6, 342.4 | 1.50 | 0.308 | 97.4 | 0.565 | 1.86 |
+| ucml_xor2 | b1 | 0.311 | 110.4 | 19.4 | 94.4, 97.3 | 180.3, 380.0 | 165.2, 214.6 | 1.50 | 0.308 | 97.4 | 0.563 | 1.85 |
+| ucml_dly | fast | 0.309 | 167.1 | 29.0 | 120.7, 121.9 | 204.3, 304.7 | 215.7, 390.2 | 1.00 | 0.305 | 97.2 | 0.504 | 1.58 |
+| ucml_dly | slow | 0.311 | 167.2 | 29.0 | 176.8, 182.7 | 199.3, 336.7 | 208.4, 362.6 | 1.50 | 0.310 | 98.1 | 0.556 | 1.67 |
+| ucml_dly | mid | 0.336 | 169.5 | 30.2 | 138.9, 142.7 | 190.8, 295.4 | 205.2, 340.2 | 1.50 | 0.336 | 99.5 | 0.612 | 1.87 |
+| ucml_dly | mid0 | 0.336 | 169.5 | 30.2 | 138.9, 142.7 | 190.8, 295.4 | 205.2, 340.2 | 1.50 | 0.336 | 99.5 | 0.612 | 1.87 |
+
+ucml_buf's row is the same, figure for figure, with the share read over the VSS current as before and with the share read from the output currents (`python -m ucslices char --corner typ ucml_buf`, run before and after the change).
+
+The stage rate only takes the rates of its list, which has 1.0, 1.5 and 2.0 Gb/s at the low end. ucml_dly's fast setting misses 90% of its swing at 1.5 Gb/s by 0.5 mV (typ) and 1.9 mV (slow), so it gets 1.00 Gb/s against 1.50 Gb/s for the other settings. Its eye rate is lower than that of the slow setting, too. At the fast setting the output pair takes the slow edges of the driving ucml_dly straight from A, while at the slow setting the lightly loaded first stage sharpens them before the output pair.
+
+A falling output is about twice as slow as a rising one. The loads are in triode, and their incremental resistance at the full drop is about twice the R that the replica loop sets, so the last part of a fall settles slowly. ZN's edges are slower than Z's on the extracted netlist only. On the schematic at the first design point (0.30 V, `python -m ucslices.char.standin --corner typ`) both outputs rise in 81.5 ps and fall in 171.9 ps, and the chain's eye rate was 3.61 Gb/s. We take the difference to come from the layout's extra capacitance on AN (1.34 fF to VBP against 0.08 fF on A), which slows the falling input of every stage that drives ZN low, but no run has isolated it yet.
 
 ## Hand figures
 
@@ -89,3 +125,19 @@ A falling output is about twice as slow as a rising one. The loads are in triode
 The edges follow from a square-law triode load that carries the tail current at a drop of Vsw, as the loop sets it. Its overdrive is I / (beta Vsw) + Vsw/2 with beta = KP W/L of the load, where KP of sg13_lv_pmos is taken from the load rows of doc/sizing.md (83.3 uA/V2 at typ, 67.1 uA/V2 at slow). A falling output takes the whole tail into C_L against the load, and a rising one is pulled up by the load alone, which gives the two edges in closed form. The driver's edge of the same kind, worked out the same way for its own load of one pair gate, the wire and its drains, is added in squares, as cascaded edges are. ln 4 R C_L alone, the figure of a linear load, would be 115 ps at typ and put the falls 65% and 123% off.
 
 The eye estimate treats each stage as one pole with the time constant of its delay. One such pole keeps half its eye open after ln 4 time constants a bit, and five in a chain stretch the edge by about the root of five. The slower delay at slow is 39% above 0.69 R C_L, which is why `make hand` runs typ only.
+
+The percentages above are those of the first design point (0.30 V). At the 0.34 V point `make hand` stops on ZN's fall at typ, which is 36% over its hand figure.
+
+The hand figures are a buffer's, so `python -m ucslices hand` without cell names compares only the rows without modes. The rows of ucml_xor2 and ucml_dly are held to the figures below by `tests/test_cml_rows.py`, which reads the committed tables (doc/char/mcml_typ.csv and mcml_slow.csv). Each figure is compared with a hand figure or with another run, tightly enough to catch a factor of 2 or edges of the wrong output.
+
+| Figure | Compared with | Limit | typ | slow |
+|---|---|---|---|---|
+| ucml_xor2 slower delay, b0 and b1 | 0.69 R (load_ff + self_ff), R of ucml_buf's design (2.83 kOhm) | 30%, typ only | -2.5%, +2.5% | +8.1%, +13.4% |
+| ucml_xor2 b1 edges of Z rise, Z fall, ZN rise, ZN fall | b0's edges of the other output, which moves on the same edge of A | 20% | -2%, +10%, +4%, -12% | -2%, +11%, +4%, -11% |
+| ucml_dly fast, slower delay times C of ucml_buf over its own C | ucml_buf's slower delay, the same pair, loads and current | 30% | -4.8% | -3.0% |
+| ucml_dly slow less fast, smaller of the two edges | the step from ucml_dly's own bench, 48.9 ps (typ) and 53.3 ps (slow), from `signoff sim signoff/ucslices.toml ucml_dly --corner typ` and `--corner slow` | 25% | 50.8 ps, +3.9% | 56.1 ps, +5.3% |
+| ucml_dly mid and mid0 delays, each edge | the mean of the fast and slow settings' | 20% | -6.7%, -6.5% | -6.6%, -6.3% |
+| ucml_dly mid0 swing, delays, chain swing, eye rate | mid's | 2% | equal | equal |
+| chain_swing_v of every row | 0.34 V times steer_pct | 10% | -0.4% to -5.8% | -0.7% to -7.6% |
+
+The last row catches a share read against the wrong current. Over ucml_dly's whole VSS current the share would come out near 67%, a third low.

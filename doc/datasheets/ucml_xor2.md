@@ -53,6 +53,29 @@ On the schematic (`--schematic`) every delay from A is 31.3 ps at typ and 33.6 p
 
 An earlier layout, with 5 um switches, ran Z across the cell on Metal2 beside A's line. That put 4.9 fF between A and Z, which slowed A's edge from 39 ps to 53 ps (typ) whenever B = 1, because Z then moves against A. Z now crosses on Metal2 under the VDD strap, and the four delays from A lie within 4.2 ps of each other.
 
+## CML table
+
+The CML table (see the CML table document) runs ucml_xor2 in a chain of copies of itself, each output loaded by three ucml_buf gates and 2 fF of wire, on the replica fixture at 0.34 V. B is held at 0 (mode b0) and at 1 (mode b1), with FEED and FEEDN at VDD. The figures are from `python -m ucslices char --corner typ ucml_xor2` and `--corner slow`. Rise and fall are those of Z - ZN, and each edge belongs to the cell's own output in both modes.
+
+| Figure | b0, typ | b1, typ | b0, slow | b1, slow | Unit |
+|---|---|---|---|---|---|
+| swing, smaller of Z and ZN | 0.320 | 0.320 | 0.311 | 0.311 | V |
+| supply current | 117.7 | 117.7 | 110.5 | 110.4 | uA |
+| own output capacitance a side | 22.7 | 20.0 | 21.9 | 19.4 | fF |
+| delay from A, Z - ZN rising | 84.7 | 87.5 | 91.3 | 94.4 | ps |
+| delay from A, Z - ZN falling | 91.2 | 90.5 | 98.0 | 97.3 | ps |
+| Z rise, Z fall, 20% to 80% | 140.6, 235.4 | 161.7, 393.8 | 158.4, 242.4 | 180.3, 380.0 | ps |
+| ZN rise, ZN fall, 20% to 80% | 165.5, 358.1 | 146.8, 207.7 | 184.6, 342.4 | 165.2, 214.6 | ps |
+| 1010 rate kept at 90% of the swing, one stage | 1.50 | 1.50 | 1.50 | 1.50 | Gb/s |
+| settled swing of the fifth stage of a chain | 0.319 | 0.319 | 0.308 | 0.308 | V |
+| share of the tail steered in the chain | 99.1 | 99.1 | 97.4 | 97.4 | % |
+| PRBS7 eye opening of the chain at 1 Gb/s | 0.576 | 0.569 | 0.565 | 0.563 | V |
+| PRBS7 rate with half the eye open | 2.01 | 2.01 | 1.86 | 1.85 | Gb/s |
+
+The lane load is 25.2 fF at typ and 24.5 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies within 2.5% (typ) of 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Each output falls slowly when it falls on a rising A, and fast on a falling A, in both modes, so B moves the slow fall from ZN to Z.
+
+The Verilog model (cells/ucml_xor2.v, from `python -m ucslices verilog`) gives Z = A ^ B with the delays from A of the worse mode at each edge, and x on Z and ZN while B and BN are at one level. It has no delays from B.
+
 ## Headroom
 
 The conducting path at the slow corner, with B = 1 and A low, so that MP2, MN2, MN5 and MN7 carry the tail. Vdsat is read from a copy of each device at the same terminal voltages (Run A, `--corner slow`).

@@ -955,3 +955,17 @@ def test_char_without_sessions_fails(jobs, capsys):
 
     assert main(["char", "--corner", "typ", "--jobs", jobs, "ucml_buf"]) == 1
     assert "runs nothing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cells", [["ucml_buf", "ucml_xor2", "ucml_dly"], ["ucml_dly", "ucml_xor2", "ucml_buf"]])
+def test_table_order_does_not_follow_the_command(tmp_path, monkeypatch, cells):
+    from ucslices.char import run_cells
+
+    def characterise(corner, netlist, build, cell, mode):
+        return dict(ROW, cell=cell, mode=mode)
+
+    monkeypatch.setattr("ucslices.char.characterise", characterise)
+    (path,) = run_cells("typ", cells, build=tmp_path)
+    found = [tuple(line.split(",")[:2]) for line in path.read_text().splitlines()[1:]]
+    assert found == [("ucml_buf", "-"), ("ucml_xor2", "b0"), ("ucml_xor2", "b1"), ("ucml_dly", "fast"),
+                     ("ucml_dly", "slow"), ("ucml_dly", "mid"), ("ucml_dly", "mid0")]

@@ -296,8 +296,12 @@ def run_cells(corner, cells, build=None, netlists=None, lefs=None, jobs=None, sl
                           (name, corner, netlists / f"{name}.spice", lefs / f"{name}.lef", build, slews, loads)))
     results = _pooled(jobs, tasks)
 
+    # the table keeps the order of mcml.CELLS, so that it is the same file whatever order the cells were asked in
     written = []
-    rows = [row for (name, _), row in results.items() if name in mcml.CELLS]
+    order = {(name, mode.name): index for index, (name, mode) in
+             enumerate((name, mode) for name, spec in mcml.CELLS.items() for mode in spec.modes)}
+    rows = sorted((row for (name, _), row in results.items() if name in mcml.CELLS),
+                  key=lambda row: order[(row["cell"], row["mode"])])
     if rows:
         written.append(table.write(build / "char" / f"mcml_{corner}.csv", rows))
     found = [result for (name, _), result in results.items() if name in cmos.CELLS]

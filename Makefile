@@ -61,7 +61,7 @@ density:
 		--currents tests/cases/density/cmos_currents.csv $(SLICE_LEFS) --temp 125 \
 		--report build/density/slice_1_slow.csv
 
-# One ngspice process per cell and corner, each with one thread.
+# One ngspice session per cell, mode and part, two at a time, each with one thread.
 char: $(CORNERS:%=char-%)
 
 $(CORNERS:%=char-%): export OMP_NUM_THREADS = 1

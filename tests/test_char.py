@@ -1,10 +1,12 @@
 import math
+import subprocess
 import re
 import warnings
 
 import pytest
 
-from ucslices.char import ROOT, characterise, deck, eye, eye_rates, hand, mcml, measure, run, standin, table, verilog
+from ucslices.char import (ROOT, characterise, deck, eye, eye_rates, hand, mcml, measure, run, standin, table,
+                           unswapped, verilog)
 from ucslices.char.corners import corner
 from ucslices.errors import UcslicesError
 
@@ -35,11 +37,17 @@ chain_z_low_v = 0.91
 chain_z_high_v = 1.20
 chain_zn_low_v = 0.905
 chain_zn_high_v = 1.20
-steer_share = 0.98
+steer_hold_z_a = 5.88e-05
+steer_hold_zn_a = -5.88e-05
+steer_off_z_a = 6.0e-05
+steer_off_zn_a = 6.0e-05
 """
 
+# the loads carry 60 uA each, and the pair 118.8 uA and 1.2 uA of 120 uA
+STEER = {"hold_z": 58.8e-6, "hold_zn": -58.8e-6, "off_z": 60e-6, "off_zn": 60e-6}
+
 ROW = {
-    "cell": "ucml_buf", "corner": "typ", "netlist": "stand-in",
+    "cell": "ucml_buf", "mode": "-", "corner": "typ", "netlist": "stand-in",
     "swing_v": 0.29, "tail_ua": 112.6, "load_ff": 21.7, "self_ff": 6.3,
     "delay_rise_ps": 55.7, "delay_fall_ps": 57.2,
     "z_rise_ps": 90.0, "z_fall_ps": 180.0, "zn_rise_ps": 110.0, "zn_fall_ps": 240.0,
@@ -204,7 +212,8 @@ def test_chain_swing_is_the_smaller_side(tmp_path, z_low, zn_low):
     assert measure.chain_figures(text, chain_folder(tmp_path, rates), rates)["chain_swing_v"] == pytest.approx(0.28)
 
 
-@pytest.mark.parametrize("name", ["chain_zn_high_v", "steer_share", "chain_points"])
+@pytest.mark.parametrize("name", ["chain_zn_high_v", "chain_points", "steer_hold_z_a", "steer_hold_zn_a",
+                                  "steer_off_z_a", "steer_off_zn_a"])
 def test_chain_missing_measure_fails(tmp_path, name):
     text = "\n".join(line for line in CHAIN.splitlines() if not line.startswith(name))
     with pytest.raises(UcslicesError, match=f"{name} is missing"):
@@ -212,9 +221,10 @@ def test_chain_missing_measure_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("garbled", ["failed", "", "nan"])
-def test_chain_garbled_measure_fails(tmp_path, garbled):
-    with pytest.raises(UcslicesError, match="steer_share"):
-        measure.chain_figures(replaced(CHAIN, "steer_share", garbled), tmp_path, [1000])
+@pytest.mark.parametrize("name", ["steer_hold_z_a", "steer_hold_zn_a", "steer_off_z_a", "steer_off_zn_a"])
+def test_chain_garbled_measure_fails(tmp_path, name, garbled):
+    with pytest.raises(UcslicesError, match=name):
+        measure.chain_figures(replaced(CHAIN, name, garbled), tmp_path, [1000])
 
 
 def test_chain_repeated_measure_fails(tmp_path):
@@ -228,16 +238,43 @@ def test_chain_sweep_of_other_than_two_levels_fails(tmp_path, points):
         measure.chain_figures(replaced(CHAIN, "chain_points", points), tmp_path, [1000])
 
 
-@pytest.mark.parametrize("share, fails", [(1.0, False), (1.000001, True), (1e-6, False), (0.0, True)])
-def test_steered_share_limits(tmp_path, share, fails):
-    rates = [1000, 2000, 3000, 4000]
-    folder = chain_folder(tmp_path, rates)
-    text = replaced(CHAIN, "steer_share", share)
+def test_steered_share():
+    assert measure.steered_share(**STEER) == pytest.approx(0.98)
+
+
+def test_steered_share_ignores_what_the_loads_carry():
+    # 10 uA more in every load, as another stage's loads would not change the branches
+    more = {name: value + 10e-6 for name, value in STEER.items()}
+    assert measure.steered_share(**more) == pytest.approx(0.98)
+
+
+@pytest.mark.parametrize("pair_z, fails", [(0.0, False), (-1e-9, True), (60e-6, True), (59.9e-6, False)])
+def test_steered_share_limits(pair_z, fails):
+    # 120 uA in the branches, pair_z of it into Z: all of it steered, just past, none, nearly none
+    currents = dict(STEER, hold_z=60e-6 - pair_z, hold_zn=60e-6 - (120e-6 - pair_z))
     if fails:
         with pytest.raises(UcslicesError, match="steered share"):
-            measure.chain_figures(text, folder, rates)
+            measure.steered_share(**currents)
     else:
-        assert measure.chain_figures(text, folder, rates)["steer_pct"] == pytest.approx(share * 100)
+        assert measure.steered_share(**currents) == pytest.approx((120e-6 - 2 * pair_z) / 120e-6)
+
+
+@pytest.mark.parametrize("branches, fails", [(1e-9, False), (0.0, True), (-1e-6, True)])
+def test_steered_share_needs_current_in_the_branches(branches, fails):
+    currents = dict(STEER, hold_z=60e-6, hold_zn=60e-6 - branches)
+    if fails:
+        with pytest.raises(UcslicesError, match="current into the held outputs"):
+            measure.steered_share(**currents)
+    else:
+        assert measure.steered_share(**currents) == pytest.approx(1.0)
+
+
+def test_steered_share_in_the_chain_figures(tmp_path):
+    rates = [1000, 2000, 3000, 4000]
+    text = replaced(CHAIN, "steer_off_zn_a", 6.6e-05)
+    # 126 uA in the branches, 117.6 uA of difference
+    assert measure.chain_figures(text, chain_folder(tmp_path, rates), rates)["steer_pct"] == \
+        pytest.approx(100 * 117.6 / 126)
 
 
 def test_chain_without_swing_fails(tmp_path):
@@ -413,9 +450,34 @@ def test_eye_rates_of_a_slow_cell_keep_only_the_low_rate():
 
 def test_table_round_trip(tmp_path):
     path = table.write(tmp_path / "mcml_typ.csv", [ROW])
-    row = table.read(path)["ucml_buf"]
+    row = table.read(path)[("ucml_buf", "-")]
     assert row["delay_fall_ps"] == pytest.approx(57.2)
     assert row["netlist"] == "stand-in"
+
+
+def test_table_keeps_a_row_for_each_mode(tmp_path):
+    rows = [dict(ROW, cell="ucml_xor2", mode="b0"), dict(ROW, cell="ucml_xor2", mode="b1", delay_rise_ps=60.0), ROW]
+    found = table.read(table.write(tmp_path / "mcml_typ.csv", rows))
+    assert list(table.of_cell(found, "ucml_xor2", "t")) == ["b0", "b1"]
+    assert table.of_cell(found, "ucml_xor2", "t")["b1"]["delay_rise_ps"] == 60.0
+
+
+def test_table_row_repeated_in_one_mode_fails(tmp_path):
+    path = table.write(tmp_path / "mcml_typ.csv", [dict(ROW, mode="b0"), dict(ROW, mode="b0")])
+    with pytest.raises(UcslicesError, match="ucml_buf in mode b0 appears twice"):
+        table.read(path)
+
+
+def test_table_row_without_mode_fails(tmp_path):
+    path = table.write(tmp_path / "mcml_typ.csv", [dict(ROW, mode=" ")])
+    with pytest.raises(UcslicesError, match="ucml_buf has no mode"):
+        table.read(path)
+
+
+def test_table_without_the_cell_fails(tmp_path):
+    found = table.read(table.write(tmp_path / "mcml_typ.csv", [ROW]))
+    with pytest.raises(UcslicesError, match="no row for ucml_dly"):
+        table.of_cell(found, "ucml_dly", "mcml_typ.csv")
 
 
 def test_table_missing_column_fails(tmp_path):
@@ -556,7 +618,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_verilog_delays():
     typ = dict(ROW, delay_rise_ps=55.5, delay_fall_ps=57.4)
     slow = dict(ROW, delay_rise_ps=60.49, delay_fall_ps=58.5)
-    text = verilog.model("ucml_buf", {"typ": typ, "slow": slow})
+    text = verilog.model("ucml_buf", {"typ": {"-": typ}, "slow": {"-": slow}})
     assert "(A +=> Z) = (56:56:60, 57:57:59);" in text
     assert "(A -=> ZN) = (57:57:59, 56:56:60);" in text
     assert text.splitlines()[0].startswith("// Generated by `python -m ucslices verilog`")
@@ -571,7 +633,7 @@ def test_verilog_needs_both_tables(tmp_path):
 def test_verilog_of_an_unknown_function_fails(monkeypatch):
     monkeypatch.setitem(mcml.CELLS, "ucml_buf", mcml.Mcml("ucml_buf", function="nokit"))
     with pytest.raises(UcslicesError, match="no Verilog model of a nokit"):
-        verilog.model("ucml_buf", {"typ": ROW, "slow": ROW})
+        verilog.model("ucml_buf", {"typ": {"-": ROW}, "slow": {"-": ROW}})
 
 
 # hand calculation against one simulated point
@@ -604,6 +666,47 @@ def test_xor2_wrapper_holds_b_low():
     assert "Xcell A AN VSS VDD Z ZN VBN VBP VDD VSS VDD VDD ucml_xor2" in text
 
 
+def test_inverting_mode_swaps_the_outputs():
+    name, text = mcml.XOR2.wrapper(mcml.XOR2.mode("b1"))
+    assert "Xcell A AN VDD VSS ZN Z VBN VBP VDD VSS VDD VDD ucml_xor2" in text
+
+
+def test_every_dly_setting_holds_each_control_pair_apart():
+    held = {mode.name: dict(mode.held) for mode in mcml.DLY.modes}
+    assert held["fast"] == {"FAST": "VDD", "FASTN": "VSS", "SLOW": "VSS", "SLOWN": "VDD"}
+    assert held["slow"] == {"FAST": "VSS", "FASTN": "VDD", "SLOW": "VDD", "SLOWN": "VSS"}
+    for levels in held.values():
+        assert levels["FAST"] != levels["FASTN"] and levels["SLOW"] != levels["SLOWN"]
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(UcslicesError, match="ucml_dly has no mode 'fastest', expected one of fast, slow, mid, mid0"):
+        mcml.DLY.mode("fastest")
+
+
+def test_port_held_twice_fails():
+    spec = mcml.Mcml("ucml_xor2", ports=mcml.XOR2.ports, held=(("B", "VSS"), ("FEED", "VDD"), ("FEEDN", "VDD")),
+                     modes=(mcml.Mode("b1", (("B", "VDD"), ("BN", "VSS"))),))
+    with pytest.raises(UcslicesError, match="port B is held in every mode and in mode b1"):
+        spec.wrapper()
+
+
+def test_deck_of_a_mode_holds_its_bits(tmp_path):
+    (tmp_path / "ucml_buf.spice").write_text("")
+    text = deck(mcml.DLY, corner("typ"), tmp_path / "ucml_dly.spice", "stage", mode=mcml.DLY.mode("mid0"))
+    assert "Xcell A AN VSS VDD VSS VDD Z ZN VBN VBP VDD VSS ucml_dly" in text
+    assert "Xdut A AN Z ZN VBN VBP SUP 0 ucml_dly_as_buffer" in text
+
+
+def test_figures_of_an_inverting_mode_are_swapped_back():
+    measured = dict(ROW, delay_rise_ps=50.0, delay_fall_ps=60.0, z_rise_ps=1.0, z_fall_ps=2.0, zn_rise_ps=3.0,
+                    zn_fall_ps=4.0)
+    row = unswapped(measured)
+    assert (row["delay_rise_ps"], row["delay_fall_ps"]) == (60.0, 50.0)
+    assert (row["z_rise_ps"], row["z_fall_ps"], row["zn_rise_ps"], row["zn_fall_ps"]) == (3.0, 4.0, 1.0, 2.0)
+    assert row["swing_v"] == measured["swing_v"] and measured["z_rise_ps"] == 1.0
+
+
 def test_unheld_port_fails():
     spec = mcml.Mcml("ucml_xor2", ports=("A", "AN", "B", "BN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"),
                      held=(("B", "VSS"),))
@@ -624,9 +727,255 @@ def test_missing_buffer_port_fails():
         spec.wrapper()
 
 
+def xor_rows(b0, b1):
+    """typ and slow rows of ucml_xor2, (rise, fall) at typ for B = 0 and B = 1, slow 10 ps more."""
+    def rows(shift):
+        return {mode: dict(ROW, cell="ucml_xor2", mode=mode, delay_rise_ps=rise + shift, delay_fall_ps=fall + shift)
+                for mode, (rise, fall) in (("b0", b0), ("b1", b1))}
+    return {"typ": rows(0), "slow": rows(10)}
+
+
 def test_xor_model_keeps_the_cell_port_order():
-    rows = {"typ": ROW, "slow": dict(ROW, delay_rise_ps=60.0, delay_fall_ps=61.0)}
-    text = verilog.model("ucml_xor2", rows, mcml.XOR2)
+    text = verilog.model("ucml_xor2", xor_rows((56.0, 57.0), (50.0, 51.0)), mcml.XOR2)
     assert "module ucml_xor2 (A, AN, B, BN, Z, ZN, VBN, VBP, VDD, VSS, FEED, FEEDN);" in text
-    assert "assign Z = A ^ B;" in text
-    assert "(A => Z) = (56:56:60, 57:57:61);" in text
+    assert "assign Z = legal ? A ^ B : 1'bx;" in text
+    assert "(A => Z) = (56:56:66, 57:57:67);" in text
+
+
+@pytest.mark.parametrize("b0, b1", [((56.0, 50.0), (52.0, 58.0)), ((52.0, 58.0), (56.0, 50.0))])
+def test_xor_delays_are_the_worse_mode(b0, b1):
+    # the rise is worse in one mode and the fall in the other, both ways round
+    text = verilog.model("ucml_xor2", xor_rows(b0, b1), mcml.XOR2)
+    assert "(A => Z) = (56:56:66, 58:58:68);" in text
+    assert "(A => ZN) = (58:58:68, 56:56:66);" in text
+
+
+def test_greatest_of_equal_and_unequal_rows():
+    rows = {"b0": dict(ROW, delay_rise_ps=50.0), "b1": dict(ROW, delay_rise_ps=50.0)}
+    assert verilog.greatest(rows, "delay_rise_ps") == 50.0
+    assert verilog.greatest({"b0": dict(ROW, delay_rise_ps=49.9), "b1": ROW}, "delay_rise_ps") == 55.7
+    assert verilog.greatest({"b0": ROW, "b1": dict(ROW, delay_rise_ps=49.9)}, "delay_rise_ps") == 55.7
+
+
+def test_xor_model_needs_both_modes():
+    rows = xor_rows((56.0, 57.0), (50.0, 51.0))
+    del rows["slow"]["b1"]
+    with pytest.raises(UcslicesError, match="mcml_slow.csv has no row for ucml_xor2 in mode b1"):
+        verilog.model("ucml_xor2", rows, mcml.XOR2)
+
+
+def dly_rows():
+    delays = {"fast": (60.0, 61.0), "slow": (115.0, 118.0), "mid": (90.0, 93.0), "mid0": (91.0, 92.0)}
+    return {corner: {mode: dict(ROW, cell="ucml_dly", mode=mode, delay_rise_ps=rise + shift,
+                                delay_fall_ps=fall + shift)
+                     for mode, (rise, fall) in delays.items()}
+            for corner, shift in (("typ", 0), ("slow", 5))}
+
+
+def test_dly_model_gives_each_setting_its_delay():
+    text = verilog.model("ucml_dly", dly_rows(), mcml.DLY)
+    assert "module ucml_dly (A, AN, FAST, FASTN, SLOW, SLOWN, Z, ZN, VBN, VBP, VDD, VSS);" in text
+    assert "if (FAST && !SLOW) (A +=> Z) = (60:60:65, 61:61:66);" in text
+    assert "if (!FAST && SLOW) (A -=> ZN) = (118:118:123, 115:115:120);" in text
+    assert "if (FAST && SLOW) (A +=> Z) = (90:90:95, 93:93:98);" in text
+    assert "if (!FAST && !SLOW) (A +=> Z) = (91:91:96, 92:92:97);" in text
+
+
+def test_dly_model_without_a_setting_fails():
+    rows = dly_rows()
+    del rows["typ"]["mid0"]
+    with pytest.raises(UcslicesError, match="mcml_typ.csv has no row for ucml_dly in mode mid0"):
+        verilog.model("ucml_dly", rows, mcml.DLY)
+
+
+# Verilog models in a simulator
+
+def simulated(tmp_path, model_text, bench):
+    """What iverilog prints for a bench around a model, specify delays taken."""
+    (tmp_path / "model.v").write_text(model_text)
+    (tmp_path / "bench.v").write_text(bench)
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                               str(tmp_path / "model.v"), str(tmp_path / "bench.v")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    return [line.split() for line in ran.stdout.splitlines() if line.strip()]
+
+
+# every input vector, held 1 ns, then the outputs
+VECTORS = """\
+`timescale 1ps/1ps
+module bench;
+  reg [{top}:0] in;
+  wire Z, ZN;
+  {cell} dut({ports});
+  integer i;
+  initial begin
+    for (i = 0; i < {count}; i = i + 1) begin
+      in = i;
+      #1000 $display("%b %b %b", in, Z, ZN);
+    end
+  end
+endmodule
+"""
+
+
+def test_dly_model_gives_x_where_a_control_pair_is_low(tmp_path):
+    ports = "in[5], in[4], in[3], in[2], in[1], in[0], Z, ZN, 1'b0, 1'b0, , "
+    bench = VECTORS.format(top=5, cell="ucml_dly", ports=ports, count=64)
+    lines = simulated(tmp_path, verilog.model("ucml_dly", dly_rows(), mcml.DLY), bench)
+    assert len(lines) == 64
+    for vector, z, zn in lines:
+        a, _, fast, fastn, slow, slown = (int(bit) for bit in vector)
+        if (fast or fastn) and (slow or slown):
+            assert (z, zn) == (str(a), str(1 - a)), vector
+        else:
+            assert (z, zn) == ("x", "x"), vector
+
+
+def test_xor_model_gives_x_where_b_and_bn_agree(tmp_path):
+    ports = "in[3], in[2], in[1], in[0], Z, ZN, 1'b0, 1'b0, , , , "
+    bench = VECTORS.format(top=3, cell="ucml_xor2", ports=ports, count=16)
+    lines = simulated(tmp_path, verilog.model("ucml_xor2", xor_rows((56.0, 57.0), (50.0, 51.0)), mcml.XOR2),
+                      bench)
+    assert len(lines) == 16
+    for vector, z, zn in lines:
+        a, _, b, bn = (int(bit) for bit in vector)
+        if b != bn:
+            assert (z, zn) == (str(a ^ b), str(1 - (a ^ b))), vector
+        else:
+            assert (z, zn) == ("x", "x"), vector
+
+
+@pytest.mark.parametrize("fast, slow, before, after", [(1, 0, 59, 61), (0, 1, 114, 116)])
+def test_dly_model_rise_waits_for_its_setting(tmp_path, fast, slow, before, after):
+    # Z rises 60 ps after A at the fast setting and 115 ps after it at the slow one (typ)
+    bench = f"""\
+`timescale 1ps/1ps
+module bench;
+  reg A;
+  wire Z, ZN;
+  ucml_dly dut(A, ~A, 1'b{fast}, 1'b{1 - fast}, 1'b{slow}, 1'b{1 - slow}, Z, ZN, 1'b0, 1'b0, , );
+  initial begin
+    A = 0;
+    #1000 A = 1;
+    #{before} $display("%b", Z);
+    #{after - before} $display("%b", Z);
+  end
+endmodule
+"""
+    lines = simulated(tmp_path, verilog.model("ucml_dly", dly_rows(), mcml.DLY), bench)
+    assert lines == [["0"], ["1"]]
+
+
+# the chain's eye, tried again at higher rates
+
+def fake_runs(monkeypatch, open_tries):
+    """Chain decks' rates, with simulate and the figures faked and the eye open for open_tries runs."""
+    runs = []
+
+    def simulate(text, folder):
+        rates = re.search(r"^foreach rate (.*)$", text, re.MULTILINE)
+        if rates and "PRBS7" in text:
+            runs.append([int(rate) for rate in rates.group(1).split()])
+        return GOOD
+
+    def chain(text, folder, rates):
+        if len(runs) <= open_tries:
+            raise eye.StillOpen(f"open at every rate up to {max(rates)} Mb/s")
+        return {"chain_swing_v": 0.33, "steer_pct": 99.0, "eye_low_v": 0.63, "eye_rate_gbps": 2.5}
+
+    stage = {name: value for name, value in ROW.items() if name not in ("cell", "mode", "corner", "netlist")}
+    monkeypatch.setattr("ucslices.char.simulate", simulate)
+    monkeypatch.setattr(measure, "figures", lambda text, rates, step: dict(stage))
+    monkeypatch.setattr(measure, "chain_figures", chain)
+    return runs
+
+
+def test_open_eye_runs_the_chain_again_higher(tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch, open_tries=1)
+    netlist = tmp_path / "ucml_buf.spice"
+    netlist.write_text("")
+    row = characterise("typ", netlist, tmp_path)
+    assert row["eye_rate_gbps"] == 2.5
+    assert len(runs) == 2
+    assert set(runs[0]) < set(runs[1]) and max(runs[1]) > max(runs[0])
+
+
+def test_eye_open_on_every_try_fails(tmp_path, monkeypatch):
+    from ucslices.char import EYE_TRIES
+
+    runs = fake_runs(monkeypatch, open_tries=EYE_TRIES)
+    netlist = tmp_path / "ucml_buf.spice"
+    netlist.write_text("")
+    with pytest.raises(UcslicesError, match=f"after {EYE_TRIES} tries"):
+        characterise("typ", netlist, tmp_path)
+    assert len(runs) == EYE_TRIES
+
+
+def test_eye_open_on_the_last_try_but_one_passes(tmp_path, monkeypatch):
+    from ucslices.char import EYE_TRIES
+
+    runs = fake_runs(monkeypatch, open_tries=EYE_TRIES - 1)
+    netlist = tmp_path / "ucml_buf.spice"
+    netlist.write_text("")
+    assert characterise("typ", netlist, tmp_path)["eye_rate_gbps"] == 2.5
+    assert len(runs) == EYE_TRIES
+
+
+def test_further_eye_rates_keep_the_first_ones():
+    first, second = eye_rates(169.7), eye_rates(169.7, 1)
+    assert first == [1000, 1320, 1710]
+    assert second[:3] == first and second[3:] == [2230, 2910]
+
+
+# hand command on a table with modes
+
+def hand_rows(tmp_path, monkeypatch, argv):
+    from ucslices.__main__ import main
+
+    rows = [ROW, dict(ROW, cell="ucml_xor2", mode="b0"), dict(ROW, cell="ucml_xor2", mode="b1")]
+    table.write(tmp_path / "build" / "char" / "mcml_typ.csv", rows)
+    monkeypatch.chdir(tmp_path)
+    compared = []
+    monkeypatch.setattr(hand, "design", lambda cell: cell)
+    monkeypatch.setattr(hand, "compare", lambda row, design: compared.append((row["cell"], row["mode"])) or [])
+    return main(argv), compared
+
+
+def test_hand_takes_the_cells_without_modes(tmp_path, monkeypatch):
+    assert hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ"]) == (0, [("ucml_buf", "-")])
+
+
+def test_hand_of_a_named_cell_takes_each_mode(tmp_path, monkeypatch):
+    status, compared = hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ", "ucml_xor2"])
+    assert (status, compared) == (0, [("ucml_xor2", "b0"), ("ucml_xor2", "b1")])
+
+
+def test_hand_of_a_cell_without_rows_fails(tmp_path, monkeypatch, capsys):
+    status, compared = hand_rows(tmp_path, monkeypatch, ["hand", "--corner", "typ", "ucml_dly"])
+    assert status == 1 and compared == []
+    assert "no row for ucml_dly" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_char_without_sessions_fails(jobs, capsys):
+    from ucslices.__main__ import main
+
+    assert main(["char", "--corner", "typ", "--jobs", jobs, "ucml_buf"]) == 1
+    assert "runs nothing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cells", [["ucml_buf", "ucml_xor2", "ucml_dly"], ["ucml_dly", "ucml_xor2", "ucml_buf"]])
+def test_table_order_does_not_follow_the_command(tmp_path, monkeypatch, cells):
+    from ucslices.char import run_cells
+
+    def characterise(corner, netlist, build, cell, mode):
+        return dict(ROW, cell=cell, mode=mode)
+
+    monkeypatch.setattr("ucslices.char.characterise", characterise)
+    (path,) = run_cells("typ", cells, build=tmp_path)
+    found = [tuple(line.split(",")[:2]) for line in path.read_text().splitlines()[1:]]
+    assert found == [("ucml_buf", "-"), ("ucml_xor2", "b0"), ("ucml_xor2", "b1"), ("ucml_dly", "fast"),
+                     ("ucml_dly", "slow"), ("ucml_dly", "mid"), ("ucml_dly", "mid0")]

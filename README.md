@@ -8,10 +8,10 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 |---|---|---|
 | ucml_buf | Z = A | built at the chosen point of `doc/speed.md` (0.34 V, 120 uA): drc, lvs, pex, lef, original, logic, its spec rows and the CML table with its chain figures pass; 15.84 um by 3.78 um |
 | ucml_buf2 | Z = A, twice ucml_buf's drive | built, with the same checks as ucml_buf, on the lane's net F; 30.24 um by 3.78 um |
-| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original and its swing rows pass in `signoff run`; logic waits for its Verilog model; 62 sites, 112.5 um2 |
+| ucml_xor2 | Z = A ^ B, B at CMOS level | built: drc, lvs, pex, lef, original, logic and its swing rows pass in `signoff run`; CML table rows with B at 0 and at 1 |
 | ucml_and2 | Z = A & B, with a dummy pair for equal loading | pending |
 | ucml_mux2 | Z = S ? D1 : D0 | pending |
-| ucml_dly | Z = A, delay set by FAST and SLOW | built: drc, lvs, pex, lef, original, its four spec rows and its planted fault pass in `signoff run`; logic waits for its Verilog model; 88 sites, 159.7 um2 |
+| ucml_dly | Z = A, delay set by FAST and SLOW | built: drc, lvs, pex, lef, original, logic, its four spec rows and its planted fault pass in `signoff run`; CML table rows at its four settings; 88 sites, 159.7 um2 |
 | ucml_bias | VBN and VBP from IREF, swing held by a replica loop | pending |
 | ucml_tap | lane supply and bias entry, well ties, bias decoupling | pending |
 | ucml_end | closes a lane | pending |
@@ -69,9 +69,9 @@ Every command writes only under `build/`.
 | `python -m ucslices build CELL` | build/gds/CELL.gds, build/lef/CELL.lef |
 | `python -m ucslices build CELL --variant min` | build/variants/CELL_min.gds, .lef and .cdl, the cell's minimum-rule variant, as the Area document describes |
 | `python -m ucslices area` | the table of cell areas in doc/area.md, the one command that writes outside build/. It reads the area figures of the last runs of signoff/ucslices.toml and signoff/variants.toml, and stops when one is missing or its cell did not pass lvs |
-| `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, one ngspice session per cell |
+| `python -m ucslices char --corner C [CELL ...]` | build/char/mcml_C.csv for the MCML cells, a row for each mode, and build/lib/ucslices_C.lib for the CMOS row cells, from the netlists that `signoff extract` wrote, two ngspice sessions at a time (`--jobs N`) |
 | `python -m ucslices verilog [CELL ...]` | build/verilog/CELL.v, with specify delays from the char tables (MCML) or the Liberty files (CMOS) |
-| `python -m ucslices hand --corner C` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value |
+| `python -m ucslices hand --corner C [CELL ...]` | nothing. It prints each row of build/char/mcml_C.csv beside its hand figures (Ibias R, 0.69 R C_L and others), and stops when a figure is more than 30% from its hand value. Without cell names it takes the cells without modes |
 | `python -m ucslices balance CELL ...` | nothing. It prints the coupling of each differential pair of an extracted MCML cell into VBN and VBP, and the kick that the difference gives the bias at every edge, and stops past 2 mV unless `signoff/pending` lists the cell as a known miss (a row `balance:CELL`) |
 | `python -m ucslices headroom --corner C [CELL ...]` | build/headroom/C.csv, Vds - Vdsat of every stacked device of the MCML gates in each input state, and build/headroom/currents_C.csv, each cell's supply current. It stops when a conducting device misses its budget in `doc/headroom.md` |
 | `python -m ucslices density DEF --currents CSV ... --lef LEF ...` | build/density/DESIGN.csv, the DC current of every supply segment and via of a routed block against the kit's limit, with the worst drop on VDD and VSS. It stops when a segment is over its limit |

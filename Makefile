@@ -78,7 +78,7 @@ hand:
 	$(PYTHON) -m ucslices balance $(BALANCED)
 
 verilog:
-	$(PYTHON) -m ucslices verilog $(CHARACTERISED)
+	$(PYTHON) -m ucslices verilog $(CHARACTERISED) slice_1
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

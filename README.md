@@ -72,6 +72,7 @@ Every command writes only under `build/`.
 | `python -m ucslices headroom --corner C [CELL ...]` | build/headroom/C.csv, Vds - Vdsat of every stacked device of the MCML gates in each input state, and build/headroom/currents_C.csv, each cell's supply current. It stops when a conducting device misses its budget in `doc/headroom.md` |
 | `python -m ucslices density DEF --currents CSV ... --lef LEF ...` | build/density/DESIGN.csv, the DC current of every supply segment and via of a routed block against the kit's limit, with the worst drop on VDD and VSS. It stops when a segment is over its limit |
 | `python -m ucslices.post greater NAME SOURCE ...` | nothing. It prints `NAME = value`, the greater of the SOURCE figures that a bench printed in `$SIGNOFF_DIR/run.log` (`lesser` picks the lesser, `--log FILE` reads another log). `signoff` runs it after the ls_up benches |
+| `python -m ucslices.eyerate rate NAME FULL` | nothing. It prints `NAME = value`, the PRBS7 rate in Gb/s at which the eye in the `eye_RATE` files of `$SIGNOFF_DIR` closes to half of the printed differential swing FULL, and each rate's opening. `signoff` runs it after the slice_1 bench, and `python -m ucslices.eyerate source benches/prbs7.inc` writes that bench's PRBS7 source |
 | `python -m ucslices slice --lanes N` | the tiled core and the routed block under build/block/ (slice_N.v, slice_N_core.tcl, .odb, .def, .gds, .log), build/lef/slice_N.lef, build/gds/slice_N.gds and the schematic build/cdl/slice_N.cdl. Only N = 1 is built so far |
 | `python -m ucslices ssn --pkg tests/cases/bondwire.yaml --delay on/off` | not written yet: build/ssn/ rows of peak-to-peak supply and output noise |
 | `make check` | builds everything and runs `signoff run signoff/ucslices.toml` (typ and slow) |

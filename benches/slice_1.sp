@@ -84,6 +84,25 @@ meas tran qn_pp pp v(QN) from=3.2n to=6.4n
 echo "swing_q_v = $&q_pp"
 echo "swing_qn_v = $&qn_pp"
 
+* The same swing on every lane net, as half its differential peak to peak,
+* which is how the speed study reads its inner nets.
+let diff_d = v(D) - v(DN)
+let diff_e = v(xlane.delayed) - v(xlane.delayed_n)
+let diff_f = v(xlane.buffered) - v(xlane.buffered_n)
+let diff_q = v(Q) - v(QN)
+meas tran d_pp pp diff_d from=3.2n to=6.4n
+meas tran e_pp pp diff_e from=3.2n to=6.4n
+meas tran f_pp pp diff_f from=3.2n to=6.4n
+meas tran dq_pp pp diff_q from=3.2n to=6.4n
+let d_half = d_pp / 2
+let e_half = e_pp / 2
+let f_half = f_pp / 2
+let q_half = dq_pp / 2
+echo "swing_d_diff_v = $&d_half"
+echo "swing_e_diff_v = $&e_half"
+echo "swing_f_diff_v = $&f_half"
+echo "swing_q_diff_v = $&q_half"
+
 * PRBS7 at each rate (Mb/s), Q - QN written to eye_RATE. The times are kept
 * as variables, because each tran starts a plot that hides older vectors.
 set bits = $&prbs_bits

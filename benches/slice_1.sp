@@ -74,34 +74,46 @@ echo "settled_q_v = $&q_settled"
 echo "settled_qn_v = $&qn_settled"
 echo "settled_diff_v = $&diff_settled"
 
-* 1010 at 5 Gb/s, peak to peak of each output over bits 16 to 32
-alterparam pattern = 1
-alterparam ui = 200p
-reset
-tran 2p 6.5n 0 2p
-meas tran q_pp pp v(Q) from=3.2n to=6.4n
-meas tran qn_pp pp v(QN) from=3.2n to=6.4n
-echo "swing_q_v = $&q_pp"
-echo "swing_qn_v = $&qn_pp"
-
-* The same swing on every lane net, as half its differential peak to peak,
+* 1010 at each rate (Mb/s), peak to peak of each output over bits 16 to 32.
+* The row takes 5 Gb/s, and 2 and 2.5 Gb/s show how far below it the lane holds.
+* Every net's swing is also printed as half its differential peak to peak,
 * which is how the speed study reads its inner nets.
-let diff_d = v(D) - v(DN)
-let diff_e = v(xlane.delayed) - v(xlane.delayed_n)
-let diff_f = v(xlane.buffered) - v(xlane.buffered_n)
-let diff_q = v(Q) - v(QN)
-meas tran d_pp pp diff_d from=3.2n to=6.4n
-meas tran e_pp pp diff_e from=3.2n to=6.4n
-meas tran f_pp pp diff_f from=3.2n to=6.4n
-meas tran dq_pp pp diff_q from=3.2n to=6.4n
-let d_half = d_pp / 2
-let e_half = e_pp / 2
-let f_half = f_pp / 2
-let q_half = dq_pp / 2
-echo "swing_d_diff_v = $&d_half"
-echo "swing_e_diff_v = $&e_half"
-echo "swing_f_diff_v = $&f_half"
-echo "swing_q_diff_v = $&q_half"
+alterparam pattern = 1
+foreach rate 2000 2500 5000
+  let unit = 1e-6 / $rate
+  let from = 16 * unit
+  let to = 32 * unit
+  let stop = 32.5 * unit
+  let step = unit / 100
+  set unit = $&unit
+  set from = $&from
+  set to = $&to
+  set stop = $&stop
+  set step = $&step
+  alterparam ui = $unit
+  reset
+  tran $step $stop 0 $step
+  meas tran q_pp pp v(Q) from=$from to=$to
+  meas tran qn_pp pp v(QN) from=$from to=$to
+  echo "swing_q_v_$rate = $&q_pp"
+  echo "swing_qn_v_$rate = $&qn_pp"
+  let diff_d = v(D) - v(DN)
+  let diff_e = v(xlane.delayed) - v(xlane.delayed_n)
+  let diff_f = v(xlane.buffered) - v(xlane.buffered_n)
+  let diff_q = v(Q) - v(QN)
+  meas tran d_pp pp diff_d from=$from to=$to
+  meas tran e_pp pp diff_e from=$from to=$to
+  meas tran f_pp pp diff_f from=$from to=$to
+  meas tran dq_pp pp diff_q from=$from to=$to
+  let d_half = d_pp / 2
+  let e_half = e_pp / 2
+  let f_half = f_pp / 2
+  let q_half = dq_pp / 2
+  echo "swing_d_diff_v_$rate = $&d_half"
+  echo "swing_e_diff_v_$rate = $&e_half"
+  echo "swing_f_diff_v_$rate = $&f_half"
+  echo "swing_q_diff_v_$rate = $&q_half"
+end
 
 * PRBS7 at each rate (Mb/s), Q - QN written to eye_RATE. The times are kept
 * as variables, because each tran starts a plot that hides older vectors.

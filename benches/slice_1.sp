@@ -45,9 +45,9 @@ Vhigh HIGH 0 {vdd}
 Vlow LOW 0 0
 Xlane D DN Q QN HIGH LOW LOW HIGH LOW HIGH HIGH LOW ENECHO VBN VBP VDD 0 VDDH slice_1
 
-* Q and QN will drive ucml_and2's A, one 4 um pair on its own tail. Until
-* ucml_and2 is drawn, a ucml_buf's input stands in for it, since its pair is
-* the same and it is extracted. Each side adds 2 fF of wire, as every lane net does.
+* Q and QN will drive ucml_and2's A, one 4 um pair. Until ucml_and2 is drawn,
+* the input of an extracted ucml_buf, whose pair is the same, stands in for it.
+* Each side adds 2 fF of wire, as on every lane net.
 Xnext Q QN NEXT NEXTN VBN VBP VDD 0 ucml_buf
 Cwireq Q 0 {cwire}
 Cwireqn QN 0 {cwire}

@@ -12,14 +12,14 @@ module ucml_dly (A, AN, FAST, FASTN, SLOW, SLOWN, Z, ZN, VBN, VBP, VDD, VSS);
   assign ZN = steered ? ~A : 1'bx;
 
   specify
-    if (FAST && !SLOW) (A +=> Z) = (112:112:121, 114:114:122);
-    if (FAST && !SLOW) (A -=> ZN) = (114:114:122, 112:112:121);
-    if (!FAST && SLOW) (A +=> Z) = (163:163:177, 170:170:183);
-    if (!FAST && SLOW) (A -=> ZN) = (170:170:183, 163:163:177);
-    if (FAST && SLOW) (A +=> Z) = (129:129:139, 133:133:143);
-    if (FAST && SLOW) (A -=> ZN) = (133:133:143, 129:129:139);
-    if (!FAST && !SLOW) (A +=> Z) = (129:129:139, 133:133:143);
-    if (!FAST && !SLOW) (A -=> ZN) = (133:133:143, 129:129:139);
+    if (FAST && !SLOW) (A +=> Z) = (110:110:118, 110:110:118);
+    if (FAST && !SLOW) (A -=> ZN) = (110:110:118, 110:110:118);
+    if (!FAST && SLOW) (A +=> Z) = (163:163:176, 166:166:179);
+    if (!FAST && SLOW) (A -=> ZN) = (166:166:179, 163:163:176);
+    if (FAST && SLOW) (A +=> Z) = (127:127:138, 129:129:139);
+    if (FAST && SLOW) (A -=> ZN) = (129:129:139, 127:127:138);
+    if (!FAST && !SLOW) (A +=> Z) = (127:127:138, 129:129:139);
+    if (!FAST && !SLOW) (A -=> ZN) = (129:129:139, 127:127:138);
   endspecify
 
 endmodule

@@ -12,8 +12,8 @@ module ucml_xor2 (A, AN, B, BN, Z, ZN, VBN, VBP, VDD, VSS, FEED, FEEDN);
   assign ZN = legal ? ~(A ^ B) : 1'bx;
 
   specify
-    (A => Z) = (88:88:94, 91:91:98);
-    (A => ZN) = (91:91:98, 88:88:94);
+    (A => Z) = (83:83:89, 87:87:93);
+    (A => ZN) = (87:87:93, 83:83:89);
   endspecify
 
 endmodule

@@ -8,7 +8,7 @@ CORNERS = ("typ", "slow")
 
 # ucml_dly's step, slow setting less fast setting and the smaller of the two
 # edges, from its own bench (signoff sim signoff/ucslices.toml ucml_dly), ps
-BENCH_STEP_PS = {"typ": 48.9, "slow": 53.3}
+BENCH_STEP_PS = {"typ": 51.1, "slow": 55.6}
 
 
 def rows(corner):

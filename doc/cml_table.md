@@ -130,11 +130,11 @@ The hand figures are a buffer's, so `python -m ucslices hand` without cell names
 
 | Figure | Compared with | Limit | typ | slow |
 |---|---|---|---|---|
-| ucml_xor2 slower delay, b0 and b1 | 0.69 R (load_ff + self_ff), R of ucml_buf's design (2.83 kOhm) | 30%, typ only | -2.5%, +2.5% | +8.1%, +13.4% |
-| ucml_xor2 b1 edges of Z rise, Z fall, ZN rise, ZN fall | b0's edges of the other output, which moves on the same edge of A | 20% | -2%, +10%, +4%, -12% | -2%, +11%, +4%, -11% |
-| ucml_dly fast, slower delay times C of ucml_buf over its own C | ucml_buf's slower delay, the same pair, loads and current | 30% | -4.8% | -3.0% |
-| ucml_dly slow less fast, smaller of the two edges | the step from ucml_dly's own bench, 48.9 ps (typ) and 53.3 ps (slow), from `signoff sim signoff/ucslices.toml ucml_dly --corner typ` and `--corner slow` | 25% | 50.8 ps, +3.9% | 56.1 ps, +5.3% |
-| ucml_dly mid and mid0 delays, each edge | the mean of the fast and slow settings' | 20% | -6.7%, -6.5% | -6.6%, -6.3% |
+| ucml_xor2 slower delay, b0 and b1 | 0.69 R (load_ff + self_ff), R of ucml_buf's design (2.83 kOhm) | 30%, typ only | -10.9%, -5.5% | -1.4%, +4.5% |
+| ucml_xor2 b1 edges of Z rise, Z fall, ZN rise, ZN fall | b0's edges of the other output, which moves on the same edge of A | 20% | -4%, +16%, +5%, -10% | -4%, +16%, +5%, -10% |
+| ucml_dly fast, slower delay times C of ucml_buf over its own C | ucml_buf's slower delay, the same pair, loads and current | 30% | +2.0% | +3.3% |
+| ucml_dly slow less fast, smaller of the two edges | the step from ucml_dly's own bench, 51.1 ps (typ) and 55.6 ps (slow), from `signoff sim signoff/ucslices.toml ucml_dly --corner typ` and `--corner slow` | 25% | 52.6 ps, +2.9% | 57.7 ps, +3.8% |
+| ucml_dly mid and mid0 delays, each edge | the mean of the fast and slow settings' | 20% | -6.5%, -6.5% | -6.4%, -6.4% |
 | ucml_dly mid0 swing, delays, chain swing, eye rate | mid's | 2% | equal | equal |
 | chain_swing_v of every row | 0.34 V times steer_pct | 10% | -0.4% to -5.8% | -0.7% to -7.6% |
 

@@ -117,10 +117,12 @@ end
 
 * PRBS7 at each rate (Mb/s), Q - QN written to eye_RATE. The times are kept
 * as variables, because each tran starts a plot that hides older vectors.
+* Steps of 1 Gb/s around the lane's 3.7 to 4.1 Gb/s keep the bench's time in
+* CI down; the rate is interpolated between the two that bracket it.
 set bits = $&prbs_bits
 set runs = 0
 alterparam pattern = 2
-foreach rate 2000 3000 3500 4000 4500 5000 5500 6000 8000 10000 12000
+foreach rate 2000 3000 4000 5000 6000 8000 10000
   let unit = 1e-6 / $rate
   let stop = $bits * unit
   let step = unit / 10

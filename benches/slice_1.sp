@@ -122,7 +122,7 @@ end
 set bits = $&prbs_bits
 set runs = 0
 alterparam pattern = 2
-foreach rate 2000 3000 4000 5000 6000 8000 10000
+foreach rate 2000 3000 4000 5000 6000
   let unit = 1e-6 / $rate
   let stop = $bits * unit
   let step = unit / 10

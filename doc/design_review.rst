@@ -498,8 +498,9 @@ kept here with the same columns, since each one changed a drawn cell.
        capacitance and fails past a 2 mV kick, with its tests in
        ``tests/test_balance.py``. After ``signoff extract``,
        ``python -m ucslices balance ucml_xor2 ucml_dly`` gives a worst
-       kick of 1.07 mV in ucml_xor2 (A/AN on VBP, from 33.4 mV) and
-       0.68 mV in ucml_dly (Z/ZN on VBN, from 19.9 mV).
+       kick of 1.37 mV in ucml_xor2 (A/AN on VBP, from 42.8 mV) and
+       0.87 mV in ucml_dly (Z/ZN on VBN, from 25.5 mV), with the tail
+       gates taken as R6-6 gives them.
 
 Review of the balance rule
 --------------------------

@@ -65,6 +65,6 @@ Run: the same two `signoff sim` runs. The old fixture's shortfall (109.6 uA at t
 
 ## Layout
 
-Both pair halves sit at the left of one NMOS string with the tail to their right, and the loads sit over the pair. The inputs therefore reach their gates within about a quarter of the cell, and Z and ZN cross the tail on Metal3 as a pair at the data tracks' heights, between the VBN and VBP tracks. The pair is twisted twice, so each output spends about half of its length beside each bias track and the two couple alike into both (design review B-1). `python -m ucslices balance ucml_buf ucml_buf2` puts the worst difference at 0.20 fF (A and AN on VBP, ucml_buf) and 0.35 fF (Z and ZN on VBN, ucml_buf2), a kick of 1.1 mV and 0.95 mV per edge against its 2 mV limit.
+Both pair halves sit at the left of one NMOS string with the tail to their right, and the loads sit over the pair. The inputs therefore reach their gates within about a quarter of the cell, and Z and ZN cross the tail on Metal3 as a pair at the data tracks' heights, between the VBN and VBP tracks. The pair is twisted twice, so each output spends about half of its length beside each bias track and the two couple alike into both (design review B-1). `python -m ucslices balance ucml_buf ucml_buf2` puts the worst difference at 0.20 fF (A and AN on VBP, ucml_buf) and 0.35 fF (Z and ZN on VBN, ucml_buf2), a kick of 1.43 mV and 1.29 mV per edge against its 2 mV limit.
 
 The crossing costs the outputs about 5 fF (ucml_buf) and 10 fF (ucml_buf2) of wire each. The first drawing at this point ran AN across the tail instead, with A short. Its own capacitance was 9.1 fF, but AN's 2 fF into the bias lines kicked VBN at every edge, and ZN fell in 336 ps against Z's 189 ps. Now the two falls are 247 ps and 270 ps at typ, and the two rises 111 ps and 116 ps.

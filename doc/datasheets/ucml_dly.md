@@ -76,14 +76,14 @@ The layout before the pairs were balanced (the generator of commit 80cbd42) gave
 
 A net that runs beside the VBN or VBP track couples into it, and a differential pair whose two nets couple unequally kicks the bias at every edge ("Design review", Findings while building, B-1). A and AN, and Z and ZN, therefore cross the cell as twisted pairs on the data tracks, with the true track beside VBN and the complement track beside VBP. At a twist one net jogs between the tracks on Metal3, the other steps across on a Metal2 rung under the jog, and the net on the middle track between them (M for the inputs, CS for the outputs) hops under the jog on Metal2. The inputs rise to their tracks together at AN's first stage contact, twist once at 8.5 um, and leave them together at A's fast pair contact, from where AN reaches its own contact on Metal2. The outputs rise together at Z's outer drain, ZN from its Metal2 line over the fast pair, and twist at 24.7 um and 37.0 um on their way to the right edge.
 
-The couplings below are from `python -m ucslices balance ucml_dly` after `signoff extract signoff/ucslices.toml ucml_dly`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on two thirds of the gate capacitance of the three tails (92.5 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
+The couplings below are from `python -m ucslices balance ucml_dly` after `signoff extract signoff/ucslices.toml ucml_dly`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on the three tails' gate capacitance, which the check takes as 0.52 of Cox W L from the model's Cgg (72.2 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
 
 | Pair | Line | Imbalance (fF) | Kick (mV) | Previous layout (mV) |
 |---|---|---|---|---|
-| A/AN | VBN | -0.172 | 0.63 | 12.86 |
-| A/AN | VBP | -0.107 | 0.39 | 12.16 |
-| Z/ZN | VBN | -0.185 | 0.68 | 18.46 |
-| Z/ZN | VBP | +0.107 | 0.39 | 19.87 |
+| A/AN | VBN | -0.172 | 0.81 | 16.49 |
+| A/AN | VBP | -0.107 | 0.50 | 15.59 |
+| Z/ZN | VBN | -0.185 | 0.87 | 23.67 |
+| Z/ZN | VBP | +0.107 | 0.50 | 25.47 |
 
 A single twist leaves the net that takes the rung about 1 um shorter on Metal3, which is most of what remains on the inputs. The wiring capacitance of each data pin, the sum of the extracted netlist's capacitors on the net, is below. Each net now couples about 1.5 fF (inputs) or 2.5 fF (outputs) to each bias line instead of 3.4 fF to 5.6 fF to one of them.
 

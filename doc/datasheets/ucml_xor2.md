@@ -111,16 +111,16 @@ All NMOS fingers are 1 um wide and lie in two strings. The S2 pair stands alone 
 
 A net that runs beside the VBN or VBP track couples into it, and a differential pair whose two nets couple unequally kicks the bias at every edge ("Design review", Findings while building, B-1). Each pair of the cell is therefore routed so that its two nets couple alike. Both top pairs sit at the left, so A and AN reach their gates on Metal2 lines over the pairs, A's under AN's, and neither runs beside a bias track. A's fingers meet across the gap between the two strings, where their one contact drops to A's line. Z crosses under the VDD strap on Metal2 and ZN over the tail node on Metal1, as before. FEED and FEEDN swap tracks at 11.3 um and 26.2 um from the left edge, half the width apart, FEEDN stepping under FEED on a Metal2 rung at the first and FEED under FEEDN at the second, so that each spends half the width on the track beside VBN. The S2 node comes back from the BN switch on Metal2 under the feed-through and steps over the first rung.
 
-The couplings below are from `python -m ucslices balance ucml_xor2` after `signoff extract signoff/ucslices.toml ucml_xor2`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on two thirds of the tail's gate capacitance (61.6 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
+The couplings below are from `python -m ucslices balance ucml_xor2` after `signoff extract signoff/ucslices.toml ucml_xor2`. The imbalance is the true net's coupling to the line less the complement's, and the kick is that charge for a 0.34 V edge on the tail's gate capacitance, which the check takes as 0.52 of Cox W L from the model's Cgg (48.1 fF). The check fails past 2 mV. The previous layout's figures come from the same commands on the generator of commit 80cbd42.
 
 | Pair | Line | Imbalance (fF) | Kick (mV) | Previous layout (mV) |
 |---|---|---|---|---|
-| A/AN | VBN | +0.015 | 0.08 | 1.18 |
-| A/AN | VBP | -0.193 | 1.07 | 31.18 |
-| Z/ZN | VBN | +0.035 | 0.19 | 0.05 |
-| Z/ZN | VBP | +0.056 | 0.31 | 0.51 |
-| FEED/FEEDN | VBN | +0.021 | 0.12 | 33.36 |
-| FEED/FEEDN | VBP | +0.004 | 0.02 | 0.53 |
+| A/AN | VBN | +0.015 | 0.10 | 1.51 |
+| A/AN | VBP | -0.193 | 1.37 | 39.97 |
+| Z/ZN | VBN | +0.035 | 0.24 | 0.06 |
+| Z/ZN | VBP | +0.056 | 0.40 | 0.65 |
+| FEED/FEEDN | VBN | +0.021 | 0.15 | 42.77 |
+| FEED/FEEDN | VBP | +0.004 | 0.03 | 0.68 |
 
 The wiring capacitance of each data pin, the sum of the extracted netlist's capacitors on the net, is below. A and AN lost the Metal3 runs beside VBP and FEEDN, Z and ZN gained 0.6 fF and 0.7 fF, and each feed net now couples 3.1 fF to VBN, where FEED coupled 6.1 fF and FEEDN 0.02 fF.
 

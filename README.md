@@ -19,7 +19,7 @@ uc-slices is a library of full-custom cells for a four-lane MOS current-mode log
 | ls_dn | 3.3 V to 1.2 V shifter with true and complement outputs | pending |
 | iso_lo | X = A & !ISO | built: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the routed block pass in `signoff run` |
 | iso_hi | X = A or ISO | pending |
-| slice_1 | one lane tiled from the leaf cells | tiled and routed from ucml_dly, ucml_buf2 and ucml_xor2 with the echo path: drc, lvs, pex, lef, original and the routed block pass in `signoff run`; logic waits for the Verilog models of ucml_dly and ucml_xor2; 117.6 um by 7.56 um, 954.5 um2 as signoff measures it against the 900 um2 goal |
+| slice_1 | one lane tiled from the leaf cells | tiled and routed from ucml_dly, ucml_buf2 and ucml_xor2 with the echo path: drc, lvs, pex, lef, original, logic (on a model from the CML tables and Liberty files) and the routed block pass in `signoff run`; slice_1_swing misses (doc/speed.md); 118.56 um by 7.56 um, 962.28 um2 as signoff measures it against the 900 um2 goal |
 
 A pending cell is still listed in the sign-off configuration. Its checks fail and are printed with their reason from `signoff/pending`.
 

@@ -680,7 +680,7 @@ def test_every_dly_setting_holds_each_control_pair_apart():
 
 
 def test_unknown_mode_fails():
-    with pytest.raises(UcslicesError, match="ucml_dly has no mode 'fastest', expected one of fast, slow, mid, mid0"):
+    with pytest.raises(UcslicesError, match="ucml_dly has no mode 'fastest', expected one of fast, slow, mid"):
         mcml.DLY.mode("fastest")
 
 
@@ -693,8 +693,8 @@ def test_port_held_twice_fails():
 
 def test_deck_of_a_mode_holds_its_bits(tmp_path):
     (tmp_path / "ucml_buf.spice").write_text("")
-    text = deck(mcml.DLY, corner("typ"), tmp_path / "ucml_dly.spice", "stage", mode=mcml.DLY.mode("mid0"))
-    assert "Xcell A AN VSS VDD VSS VDD Z ZN VBN VBP VDD VSS ucml_dly" in text
+    text = deck(mcml.DLY, corner("typ"), tmp_path / "ucml_dly.spice", "stage", mode=mcml.DLY.mode("mid"))
+    assert "Xcell A AN VDD VSS VDD VSS Z ZN VBN VBP VDD VSS ucml_dly" in text
     assert "Xdut A AN Z ZN VBN VBP SUP 0 ucml_dly_as_buffer" in text
 
 
@@ -765,7 +765,7 @@ def test_xor_model_needs_both_modes():
 
 
 def dly_rows():
-    delays = {"fast": (60.0, 61.0), "slow": (115.0, 118.0), "mid": (90.0, 93.0), "mid0": (91.0, 92.0)}
+    delays = {"fast": (60.0, 61.0), "slow": (115.0, 118.0), "mid": (90.0, 93.0)}
     return {corner: {mode: dict(ROW, cell="ucml_dly", mode=mode, delay_rise_ps=rise + shift,
                                 delay_fall_ps=fall + shift)
                      for mode, (rise, fall) in delays.items()}
@@ -777,14 +777,13 @@ def test_dly_model_gives_each_setting_its_delay():
     assert "module ucml_dly (A, AN, FAST, FASTN, SLOW, SLOWN, Z, ZN, VBN, VBP, VDD, VSS);" in text
     assert "if (FAST && !SLOW) (A +=> Z) = (60:60:65, 61:61:66);" in text
     assert "if (!FAST && SLOW) (A -=> ZN) = (118:118:123, 115:115:120);" in text
-    assert "if (FAST && SLOW) (A +=> Z) = (90:90:95, 93:93:98);" in text
-    assert "if (!FAST && !SLOW) (A +=> Z) = (91:91:96, 92:92:97);" in text
+    assert "if (FAST == SLOW) (A +=> Z) = (90:90:95, 93:93:98);" in text
 
 
 def test_dly_model_without_a_setting_fails():
     rows = dly_rows()
-    del rows["typ"]["mid0"]
-    with pytest.raises(UcslicesError, match="mcml_typ.csv has no row for ucml_dly in mode mid0"):
+    del rows["typ"]["mid"]
+    with pytest.raises(UcslicesError, match="mcml_typ.csv has no row for ucml_dly in mode mid"):
         verilog.model("ucml_dly", rows, mcml.DLY)
 
 
@@ -848,9 +847,11 @@ def test_xor_model_gives_x_where_b_and_bn_agree(tmp_path):
             assert (z, zn) == ("x", "x"), vector
 
 
-@pytest.mark.parametrize("fast, slow, before, after", [(1, 0, 59, 61), (0, 1, 114, 116)])
+@pytest.mark.parametrize("fast, slow, before, after", [(1, 0, 59, 61), (0, 1, 114, 116), (1, 1, 89, 91),
+                                                     (0, 0, 89, 91)])
 def test_dly_model_rise_waits_for_its_setting(tmp_path, fast, slow, before, after):
-    # Z rises 60 ps after A at the fast setting and 115 ps after it at the slow one (typ)
+    # Z rises 60 ps after A at the fast setting, 115 ps after it at the slow one
+    # and 90 ps after it at both split settings, which share a row (typ)
     bench = f"""\
 `timescale 1ps/1ps
 module bench;
@@ -978,4 +979,4 @@ def test_table_order_does_not_follow_the_command(tmp_path, monkeypatch, cells):
     (path,) = run_cells("typ", cells, build=tmp_path)
     found = [tuple(line.split(",")[:2]) for line in path.read_text().splitlines()[1:]]
     assert found == [("ucml_buf", "-"), ("ucml_xor2", "b0"), ("ucml_xor2", "b1"), ("ucml_dly", "fast"),
-                     ("ucml_dly", "slow"), ("ucml_dly", "mid"), ("ucml_dly", "mid0")]
+                     ("ucml_dly", "slow"), ("ucml_dly", "mid")]

@@ -80,7 +80,7 @@ def test_dly_step_against_its_bench(corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("mode", ["mid", "mid0"])
+@pytest.mark.parametrize("mode", ["mid"])
 def test_dly_split_settings_lie_between(corner, mode):
     # half the tail in each path crosses about halfway between the two delays
     found = rows(corner)
@@ -88,15 +88,6 @@ def test_dly_split_settings_lie_between(corner, mode):
     for edge in ("delay_rise_ps", "delay_fall_ps"):
         assert fast[edge] < split[edge] < slow[edge]
         assert near(split[edge], (fast[edge] + slow[edge]) / 2, 0.2)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_dly_split_settings_agree(corner):
-    # 1 1 and 0 0 give each path one half tail, only from the other lower pair
-    found = rows(corner)
-    mid, mid0 = found[("ucml_dly", "mid")], found[("ucml_dly", "mid0")]
-    for name in ("swing_v", "delay_rise_ps", "delay_fall_ps", "chain_swing_v", "eye_rate_gbps"):
-        assert near(mid0[name], mid[name], 0.02), name
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -90,13 +90,16 @@ XOR2 = Mcml("ucml_xor2", function="xor",
             held=(("FEED", "VDD"), ("FEEDN", "VDD")),
             modes=(Mode("b0", _held(B=0, BN=1)), Mode("b1", _held(B=1, BN=0), inverts=True)))
 
-# the four legal settings of FAST and SLOW, named as in the ucml_dly bench
+# Settings of FAST and SLOW, named as in the ucml_dly bench. FAST = SLOW = 0
+# gives each path one half tail as FAST = SLOW = 1 does, only from the other
+# lower pair, so the table runs 1 1 alone. The bench measures both: their
+# delays and swings agree within 0.1 ps and 1 mV (doc/datasheets/ucml_dly.md),
+# and the Verilog model gives 0 0 the row of 1 1.
 DLY = Mcml("ucml_dly", function="delay",
            ports=("A", "AN", "FAST", "FASTN", "SLOW", "SLOWN", "Z", "ZN", "VBN", "VBP", "VDD", "VSS"),
            modes=(Mode("fast", _held(FAST=1, FASTN=0, SLOW=0, SLOWN=1)),
                   Mode("slow", _held(FAST=0, FASTN=1, SLOW=1, SLOWN=0)),
-                  Mode("mid", _held(FAST=1, FASTN=0, SLOW=1, SLOWN=0)),
-                  Mode("mid0", _held(FAST=0, FASTN=1, SLOW=0, SLOWN=1))))
+                  Mode("mid", _held(FAST=1, FASTN=0, SLOW=1, SLOWN=0))))
 
 CELLS = {cell.name: cell for cell in (
     Mcml("ucml_buf"),

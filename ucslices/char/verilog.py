@@ -42,7 +42,8 @@ MODELS = {
         "modes": "worst",
     },
     # FAST and SLOW are static too, and set A's delay. A lower pair with both
-    # gates low leaves its half tail no path, and the swing collapses.
+    # gates low leaves its half tail no path, and the swing collapses. 1 1 and
+    # 0 0 share a row (see mcml.DLY).
     "delay": {
         "inputs": ["A", "AN", "FAST", "FASTN", "SLOW", "SLOWN"],
         "outputs": ["Z", "ZN"],
@@ -54,7 +55,7 @@ MODELS = {
             "assign ZN = steered ? ~A : 1'bx;",
         ],
         "paths": [("A", "Z", "+", True), ("A", "ZN", "-", False)],
-        "modes": {"fast": "FAST && !SLOW", "slow": "!FAST && SLOW", "mid": "FAST && SLOW", "mid0": "!FAST && !SLOW"},
+        "modes": {"fast": "FAST && !SLOW", "slow": "!FAST && SLOW", "mid": "FAST == SLOW"},
     },
 }
 
@@ -200,7 +201,7 @@ LANES = {
             "assign QN = legal ? ~(D ^ POL) : 1'bx;",
             "assign ENECHO = EN & ~ISO;",
         ],
-        "modes": {"fast": "FAST && !SLOW", "slow": "!FAST && SLOW", "mid": "FAST && SLOW", "mid0": "!FAST && !SLOW"},
+        "modes": {"fast": "FAST && !SLOW", "slow": "!FAST && SLOW", "mid": "FAST == SLOW"},
         "echo": ["ls_up", "iso_lo"],
     },
 }

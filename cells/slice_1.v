@@ -17,10 +17,8 @@ module slice_1 (D, DN, Q, QN, FAST, FASTN, SLOW, SLOWN, POL, POLN, EN, ISO, ENEC
     if (FAST && !SLOW) (D => QN) = (247:247:266, 247:247:266);
     if (!FAST && SLOW) (D => Q) = (303:303:327, 303:303:327);
     if (!FAST && SLOW) (D => QN) = (303:303:327, 303:303:327);
-    if (FAST && SLOW) (D => Q) = (266:266:287, 266:266:287);
-    if (FAST && SLOW) (D => QN) = (266:266:287, 266:266:287);
-    if (!FAST && !SLOW) (D => Q) = (266:266:287, 266:266:287);
-    if (!FAST && !SLOW) (D => QN) = (266:266:287, 266:266:287);
+    if (FAST == SLOW) (D => Q) = (266:266:287, 266:266:287);
+    if (FAST == SLOW) (D => QN) = (266:266:287, 266:266:287);
     (EN +=> ENECHO) = (990:990:1701, 1136:1136:1857);
     (ISO -=> ENECHO) = (484:484:764, 187:187:260);
   endspecify

@@ -16,10 +16,8 @@ module ucml_dly (A, AN, FAST, FASTN, SLOW, SLOWN, Z, ZN, VBN, VBP, VDD, VSS);
     if (FAST && !SLOW) (A -=> ZN) = (110:110:118, 110:110:118);
     if (!FAST && SLOW) (A +=> Z) = (163:163:176, 166:166:179);
     if (!FAST && SLOW) (A -=> ZN) = (166:166:179, 163:163:176);
-    if (FAST && SLOW) (A +=> Z) = (127:127:138, 129:129:139);
-    if (FAST && SLOW) (A -=> ZN) = (129:129:139, 127:127:138);
-    if (!FAST && !SLOW) (A +=> Z) = (127:127:138, 129:129:139);
-    if (!FAST && !SLOW) (A -=> ZN) = (129:129:139, 127:127:138);
+    if (FAST == SLOW) (A +=> Z) = (127:127:138, 129:129:139);
+    if (FAST == SLOW) (A -=> ZN) = (129:129:139, 127:127:138);
   endspecify
 
 endmodule

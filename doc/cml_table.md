@@ -29,11 +29,10 @@ Every deck instantiates a buffer, with the ports A, AN, Z, ZN, VBN, VBP, VDD and
 | ucml_dly | fast | FAST = 1, SLOW = 0 | A |
 | ucml_dly | slow | FAST = 0, SLOW = 1 | A |
 | ucml_dly | mid | FAST = 1, SLOW = 1 | A |
-| ucml_dly | mid0 | FAST = 0, SLOW = 0 | A |
 
-FASTN and SLOWN are always held at the other rail from FAST and SLOW. In the b1 mode ucml_xor2 inverts, so the wrapper connects the cell's ZN to the deck's Z and its Z to the deck's ZN, and the deck measures a buffer as usual. The command then swaps the two outputs' edges and the rise and fall delays back, so that every row gives the edges of the cell's own Z and ZN, and rise and fall are those of Z - ZN.
+FASTN and SLOWN are always held at the other rail from FAST and SLOW. FAST = SLOW = 0 gives each path one half tail, as FAST = SLOW = 1 does, only from the other lower pair, so the table has no row of its own for it. The ucml_dly bench measures both settings at typ and slow, and their delays agree within 0.1 ps and their swings within 1 mV (doc/datasheets/ucml_dly.md). The characterisation of an earlier layout ran both and found them equal in every figure to 0.1 ps. In the b1 mode ucml_xor2 inverts, so the wrapper connects the cell's ZN to the deck's Z and its Z to the deck's ZN, and the deck measures a buffer as usual. The command then swaps the two outputs' edges and the rise and fall delays back, so that every row gives the edges of the cell's own Z and ZN, and rise and fall are those of Z - ZN.
 
-The Verilog model of ucml_xor2 takes each delay from A as the worse of b0 and b1, since B only sets the polarity. ucml_dly's model gives each setting its own delays, as a path under the condition on FAST and SLOW. Neither model has delays from its mode bits. Both give x on Z and ZN where a pair of mode bits sits at one level (B = BN, FAST = FASTN = 0 or SLOW = SLOWN = 0), because the outputs then sit level or both high. FAST = FASTN = 1 (or SLOW = SLOWN = 1) splits that half tail between the two paths, and Z still follows A there.
+The Verilog model of ucml_xor2 takes each delay from A as the worse of b0 and b1, since B only sets the polarity. ucml_dly's model gives each setting its own delays, as a path under the condition on FAST and SLOW, and FAST = SLOW = 0 takes the row of FAST = SLOW = 1 (the condition FAST == SLOW). Neither model has delays from its mode bits. Both give x on Z and ZN where a pair of mode bits sits at one level (B = BN, FAST = FASTN = 0 or SLOW = SLOWN = 0), because the outputs then sit level or both high. FAST = FASTN = 1 (or SLOW = SLOWN = 1) splits that half tail between the two paths, and Z still follows A there.
 
 ## Stage figures
 
@@ -84,7 +83,6 @@ typ (mos_tt, 1.20 V, 25 C):
 | ucml_dly | fast | 0.318 | 178.2 | 31.4 | 110.0, 109.5 | 185.0, 324.1 | 183.4, 358.8 | 1.51 | 0.317 | 99.0 | 0.547 | 1.75 |
 | ucml_dly | slow | 0.320 | 178.2 | 30.5 | 162.6, 166.1 | 171.6, 339.8 | 173.5, 329.1 | 1.62 | 0.320 | 99.4 | 0.589 | 1.88 |
 | ucml_dly | mid | 0.338 | 180.1 | 31.4 | 127.4, 128.8 | 170.1, 300.8 | 172.9, 306.0 | 1.58 | 0.338 | 99.8 | 0.626 | 2.07 |
-| ucml_dly | mid0 | 0.338 | 180.1 | 31.4 | 127.4, 128.8 | 170.1, 300.7 | 172.9, 306.0 | 1.58 | 0.338 | 99.8 | 0.626 | 2.07 |
 
 slow (mos_ss, 1.08 V, 125 C):
 
@@ -97,7 +95,6 @@ slow (mos_ss, 1.08 V, 125 C):
 | ucml_dly | fast | 0.309 | 167.4 | 30.0 | 118.1, 117.8 | 207.1, 327.9 | 205.9, 357.9 | 1.49 | 0.305 | 97.2 | 0.506 | 1.61 |
 | ucml_dly | slow | 0.311 | 167.4 | 29.9 | 175.8, 179.3 | 198.7, 354.8 | 201.5, 339.4 | 1.53 | 0.310 | 98.1 | 0.557 | 1.70 |
 | ucml_dly | mid | 0.336 | 169.6 | 31.0 | 137.5, 139.1 | 192.6, 312.1 | 196.1, 314.1 | 1.53 | 0.336 | 99.5 | 0.614 | 1.90 |
-| ucml_dly | mid0 | 0.336 | 169.6 | 31.0 | 137.5, 139.1 | 192.7, 312.1 | 196.1, 314.1 | 1.53 | 0.336 | 99.5 | 0.614 | 1.90 |
 
 ucml_buf's row is the same, figure for figure, with the share read over the VSS current as before and with the share read from the output currents (`python -m ucslices char --corner typ ucml_buf`, run before and after the change).
 
@@ -134,8 +131,7 @@ The hand figures are a buffer's, so `python -m ucslices hand` without cell names
 | ucml_xor2 b1 edges of Z rise, Z fall, ZN rise, ZN fall | b0's edges of the other output, which moves on the same edge of A | 20% | -4%, +16%, +5%, -10% | -4%, +16%, +5%, -10% |
 | ucml_dly fast, slower delay times C of ucml_buf over its own C | ucml_buf's slower delay, the same pair, loads and current | 30% | +2.0% | +3.3% |
 | ucml_dly slow less fast, smaller of the two edges | the step from ucml_dly's own bench, 51.1 ps (typ) and 55.6 ps (slow), from `signoff sim signoff/ucslices.toml ucml_dly --corner typ` and `--corner slow` | 25% | 52.6 ps, +2.9% | 57.7 ps, +3.8% |
-| ucml_dly mid and mid0 delays, each edge | the mean of the fast and slow settings' | 20% | -6.5%, -6.5% | -6.4%, -6.4% |
-| ucml_dly mid0 swing, delays, chain swing, eye rate | mid's | 2% | equal | equal |
+| ucml_dly mid delays, each edge | the mean of the fast and slow settings' | 20% | -6.5%, -6.5% | -6.4%, -6.4% |
 | chain_swing_v of every row | 0.34 V times steer_pct | 10% | -0.4% to -5.8% | -0.7% to -7.6% |
 
 The last row catches a share read against the wrong current. Over ucml_dly's whole VSS current the share would come out near 67%, a third low.

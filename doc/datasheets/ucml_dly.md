@@ -98,46 +98,47 @@ CF, the fast pair's common source, still runs beside VBP on the Metal3 track abo
 
 ## CML table
 
-The CML table (see the CML table document) runs ucml_dly in a chain of copies of itself, each output loaded by three ucml_buf gates and 2 fF of wire, on the same fixture, in each of the four settings above. The figures are from `python -m ucslices char --corner typ ucml_dly` and `--corner slow`. A delay here is from A - AN to Z - ZN, for each edge of Z - ZN.
+The CML table (see the CML table document) runs ucml_dly in a chain of copies of itself, each output loaded by three ucml_buf gates and 2 fF of wire, on the same fixture, in the settings 1 0, 0 1 and 1 1; 0 0 takes the row of 1 1 (see the CML table document). The figures are from `python -m ucslices char --corner typ ucml_dly` and `--corner slow`. A delay here is from A - AN to Z - ZN, for each edge of Z - ZN.
 
 | Figure | FAST, SLOW | typ | slow | Unit |
 |---|---|---|---|---|
 | swing, smaller of Z and ZN | 1, 0 | 0.318 | 0.309 | V |
-| | 0, 1 | 0.320 | 0.311 | V |
-| | 1, 1 and 0, 0 | 0.338 | 0.336 | V |
-| supply current | 1, 0 | 178.0 | 167.1 | uA |
-| | 0, 1 | 178.1 | 167.2 | uA |
-| | 1, 1 and 0, 0 | 180.0 | 169.5 | uA |
-| own output capacitance a side | 1, 0 | 30.6 | 29.0 | fF |
-| | 0, 1 | 29.8 | 29.0 | fF |
-| | 1, 1 and 0, 0 | 30.7 | 30.2 | fF |
-| delay, Z - ZN rising, falling | 1, 0 | 112.3, 113.6 | 120.7, 121.9 | ps |
-| | 0, 1 | 163.1, 169.7 | 176.8, 182.7 | ps |
-| | 1, 1 and 0, 0 | 128.5, 132.5 | 138.9, 142.7 | ps |
-| Z rise, Z fall, 20% to 80% | 1, 0 | 183.2, 299.3 | 204.3, 304.7 | ps |
-| | 0, 1 | 173.4, 322.8 | 199.3, 336.7 | ps |
-| | 1, 1 and 0, 0 | 169.6, 284.4 | 190.8, 295.4 | ps |
-| ZN rise, ZN fall, 20% to 80% | 1, 0 | 192.7, 392.4 | 215.7, 390.2 | ps |
-| | 0, 1 | 180.1, 351.9 | 208.4, 362.6 | ps |
-| | 1, 1 and 0, 0 | 181.5, 332.3 | 205.2, 340.2 | ps |
-| 1010 rate kept at 90% of the swing, one stage | 1, 0 | 1.00 | 1.00 | Gb/s |
-| | other settings | 1.50 | 1.50 | Gb/s |
+|  | 0, 1 | 0.320 | 0.311 | V |
+|  | 1, 1 and 0, 0 | 0.338 | 0.336 | V |
+| supply current | 1, 0 | 178.2 | 167.4 | uA |
+|  | 0, 1 | 178.2 | 167.4 | uA |
+|  | 1, 1 and 0, 0 | 180.1 | 169.6 | uA |
+| own output capacitance a side | 1, 0 | 31.4 | 30.0 | fF |
+|  | 0, 1 | 30.5 | 29.9 | fF |
+|  | 1, 1 and 0, 0 | 31.4 | 31.0 | fF |
+| delay, Z - ZN rising, falling | 1, 0 | 110.0, 109.5 | 118.1, 117.8 | ps |
+|  | 0, 1 | 162.6, 166.1 | 175.8, 179.3 | ps |
+|  | 1, 1 and 0, 0 | 127.4, 128.8 | 137.5, 139.1 | ps |
+| Z rise, Z fall, 20% to 80% | 1, 0 | 185.0, 324.1 | 207.1, 327.9 | ps |
+|  | 0, 1 | 171.6, 339.8 | 198.7, 354.8 | ps |
+|  | 1, 1 and 0, 0 | 170.1, 300.8 | 192.6, 312.1 | ps |
+| ZN rise, ZN fall, 20% to 80% | 1, 0 | 183.4, 358.8 | 205.9, 357.9 | ps |
+|  | 0, 1 | 173.5, 329.1 | 201.5, 339.4 | ps |
+|  | 1, 1 and 0, 0 | 172.9, 306.0 | 196.1, 314.1 | ps |
+| 1010 rate kept at 90% of the swing, one stage | 1, 0 | 1.51 | 1.49 | Gb/s |
+|  | 0, 1 | 1.62 | 1.53 | Gb/s |
+|  | 1, 1 and 0, 0 | 1.58 | 1.53 | Gb/s |
 | settled swing of the fifth stage of a chain | 1, 0 | 0.317 | 0.305 | V |
-| | 0, 1 | 0.320 | 0.310 | V |
-| | 1, 1 and 0, 0 | 0.338 | 0.336 | V |
+|  | 0, 1 | 0.320 | 0.310 | V |
+|  | 1, 1 and 0, 0 | 0.338 | 0.336 | V |
 | share of the output pairs' current steered in the chain | 1, 0 | 99.0 | 97.2 | % |
-| | 0, 1 | 99.4 | 98.1 | % |
-| | 1, 1 and 0, 0 | 99.8 | 99.5 | % |
-| PRBS7 eye opening of the chain at 1 Gb/s | 1, 0 | 0.545 | 0.504 | V |
-| | 0, 1 | 0.589 | 0.556 | V |
-| | 1, 1 and 0, 0 | 0.623 | 0.612 | V |
-| PRBS7 rate with half the eye open | 1, 0 | 1.72 | 1.58 | Gb/s |
-| | 0, 1 | 1.84 | 1.67 | Gb/s |
-| | 1, 1 and 0, 0 | 2.04 | 1.87 | Gb/s |
+|  | 0, 1 | 99.4 | 98.1 | % |
+|  | 1, 1 and 0, 0 | 99.8 | 99.5 | % |
+| PRBS7 eye opening of the chain at 1 Gb/s | 1, 0 | 0.547 | 0.506 | V |
+|  | 0, 1 | 0.589 | 0.557 | V |
+|  | 1, 1 and 0, 0 | 0.626 | 0.614 | V |
+| PRBS7 rate with half the eye open | 1, 0 | 1.75 | 1.61 | Gb/s |
+|  | 0, 1 | 1.88 | 1.70 | Gb/s |
+|  | 1, 1 and 0, 0 | 2.07 | 1.90 | Gb/s |
 
-The settings 1, 1 and 0, 0 give the same figures within 0.1 ps and 0.1 mV. The supply current counts both half tails and the first stage of the slow path, and the steered share counts only the current of the pairs on Z and ZN.
+The settings 1, 1 and 0, 0 gave the same figures within 0.1 ps and 0.1 mV when the table ran both, on the layout before the pairs were balanced. The supply current counts both half tails and the first stage of the slow path, and the steered share counts only the current of the pairs on Z and ZN.
 
-The lane load (25.2 fF at typ) is three times the load of Run A, and the outputs carry about 30 fF of their own, so these delays are nearly twice Run A's. The step from the fast to the slow setting, the smaller of the two edges, is 50.8 ps (typ) and 56.1 ps (slow), against 48.9 ps and 53.3 ps that Run A gives with the ucml_buf drawn now, since the first stage's delay does not depend on the output's load. The fast setting, scaled to ucml_buf's output capacitance, is within 5% of ucml_buf's delay in the same table.
+The lane load (25.7 fF at typ) is three times the load of Run A, and the outputs carry about 31 fF of their own, so these delays are nearly twice Run A's. The step from the fast to the slow setting, the smaller of the two edges, is 52.6 ps (typ) and 57.7 ps (slow), against 51.1 ps and 55.6 ps that Run A gives, since the first stage's delay does not depend on the output's load. The fast setting, scaled to ucml_buf's output capacitance, is within 4% of ucml_buf's delay in the same table.
 
 The fast setting misses 90% of its swing at 1.5 Gb/s by 0.5 mV (typ), so its stage rate falls to the 1.0 Gb/s step of the list. Its PRBS7 rate is also the lowest of the four settings, because the fast pair takes the slow edges of the ucml_dly that drives it straight from A, while the lightly loaded first stage of the slow path sharpens them.
 

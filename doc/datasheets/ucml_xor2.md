@@ -62,19 +62,19 @@ The CML table (see the CML table document) runs ucml_xor2 in a chain of copies o
 | Figure | b0, typ | b1, typ | b0, slow | b1, slow | Unit |
 |---|---|---|---|---|---|
 | swing, smaller of Z and ZN | 0.320 | 0.320 | 0.311 | 0.311 | V |
-| supply current | 117.7 | 117.7 | 110.5 | 110.4 | uA |
-| own output capacitance a side | 22.7 | 20.0 | 21.9 | 19.4 | fF |
-| delay from A, Z - ZN rising | 84.7 | 87.5 | 91.3 | 94.4 | ps |
-| delay from A, Z - ZN falling | 91.2 | 90.5 | 98.0 | 97.3 | ps |
-| Z rise, Z fall, 20% to 80% | 140.6, 235.4 | 161.7, 393.8 | 158.4, 242.4 | 180.3, 380.0 | ps |
-| ZN rise, ZN fall, 20% to 80% | 165.5, 358.1 | 146.8, 207.7 | 184.6, 342.4 | 165.2, 214.6 | ps |
-| 1010 rate kept at 90% of the swing, one stage | 1.50 | 1.50 | 1.50 | 1.50 | Gb/s |
-| settled swing of the fifth stage of a chain | 0.319 | 0.319 | 0.308 | 0.308 | V |
+| supply current | 118.6 | 118.5 | 111.3 | 111.2 | uA |
+| own output capacitance a side | 23.4 | 21.2 | 22.6 | 20.6 | fF |
+| delay from A, Z - ZN rising | 80.9 | 82.5 | 87.3 | 89.1 | ps |
+| delay from A, Z - ZN falling | 85.5 | 86.8 | 91.9 | 93.2 | ps |
+| Z rise, Z fall, 20% to 80% | 138.6, 281.0 | 140.1, 303.6 | 155.6, 280.4 | 157.4, 301.4 | ps |
+| ZN rise, ZN fall, 20% to 80% | 145.6, 262.2 | 145.4, 252.6 | 163.4, 259.6 | 163.1, 251.9 | ps |
+| 1010 rate kept at 90% of the swing, one stage | 1.87 | 1.85 | 1.84 | 1.82 | Gb/s |
+| settled swing of the fifth stage of a chain | 0.319 | 0.319 | 0.307 | 0.307 | V |
 | share of the tail steered in the chain | 99.1 | 99.1 | 97.4 | 97.4 | % |
-| PRBS7 eye opening of the chain at 1 Gb/s | 0.576 | 0.569 | 0.565 | 0.563 | V |
-| PRBS7 rate with half the eye open | 2.01 | 2.01 | 1.86 | 1.85 | Gb/s |
+| PRBS7 eye opening of the chain at 1 Gb/s | 0.601 | 0.597 | 0.569 | 0.564 | V |
+| PRBS7 rate with half the eye open | 2.27 | 2.22 | 2.08 | 2.04 | Gb/s |
 
-The lane load is 25.2 fF at typ and 24.5 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies within 2.5% (typ) of 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Each output falls slowly when it falls on a rising A, and fast on a falling A, in both modes, so B moves the slow fall from ZN to Z.
+The lane load is 25.7 fF at typ and 25.0 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies 5.5% to 10.9% (typ) below 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Each output falls slowly when it falls on a rising A, and fast on a falling A, in both modes, so B moves the slow fall from ZN to Z.
 
 The Verilog model (cells/ucml_xor2.v, from `python -m ucslices verilog`) gives Z = A ^ B with the delays from A of the worse mode at each edge, and x on Z and ZN while B and BN are at one level. It has no delays from B.
 

@@ -74,7 +74,7 @@ The CML table (see the CML table document) runs ucml_xor2 in a chain of copies o
 | PRBS7 eye opening of the chain at 1 Gb/s | 0.601 | 0.597 | 0.569 | 0.564 | V |
 | PRBS7 rate with half the eye open | 2.27 | 2.22 | 2.08 | 2.04 | Gb/s |
 
-The lane load is 25.7 fF at typ and 25.0 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies 5.5% to 10.9% (typ) below 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Each output falls slowly when it falls on a rising A, and fast on a falling A, in both modes, so B moves the slow fall from ZN to Z.
+The lane load is 25.7 fF at typ and 25.0 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies 5.5% to 10.9% (typ) below 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Z falls 7% (b0) and 20% (b1) slower than ZN at typ. Z leaves the pair on Metal2 under the VDD strap and ZN over the tail node on Metal1, and the cause of the difference is not isolated.
 
 The Verilog model (cells/ucml_xor2.v, from `python -m ucslices verilog`) gives Z = A ^ B with the delays from A of the worse mode at each edge, and x on Z and ZN while B and BN are at one level. It has no delays from B.
 

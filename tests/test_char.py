@@ -927,8 +927,8 @@ def test_eye_open_on_the_last_try_but_one_passes(tmp_path, monkeypatch):
 
 def test_further_eye_rates_keep_the_first_ones():
     first, second = eye_rates(169.7), eye_rates(169.7, 1)
-    assert first == [1000, 1320, 1710]
-    assert second[:3] == first and second[3:] == [2230, 2910]
+    assert first == [1000, 1050, 1980]
+    assert second[:3] == first and second[3:] == [2570, 3360]
 
 
 # hand command on a table with modes

@@ -24,11 +24,14 @@ RATES_MBPS = [1000, 1500, 2000, 2500, 3000, 3500, 4000, 4500, 5000, 6000, 8000, 
 
 # The chain's PRBS7 eye is tried at these shares of the one-pole estimate from
 # the stage delay, which keeps the runs few, and at 1 Gb/s for its eye at a low rate.
+# The cells' eye rates have come out at 0.86 to 1.40 of the estimate. Each run
+# costs the same whatever its rate, and a third share between these two moved
+# the interpolated rate by 2% at most, so two shares are run.
 # A cell whose delay is mostly that of an inner stage, such as ucml_dly's slow
 # path, has sharper edges than one pole of that delay, so its eye can still be
 # open at the highest share. The chain is then run again with the further shares
 # added, up to EYE_TRIES times in all.
-EYE_SHARES = (0.75, 1.0, 1.3)
+EYE_SHARES = (0.8, 1.5)
 EYE_FURTHER = (1.3, 1.7)
 EYE_TRIES = 3
 EYE_LOW_MBPS = 1000

@@ -48,7 +48,7 @@ The steered share is read from a further copy whose two outputs are held at VDD 
 
 The eye uses PRBS7 (x^7 + x^6 + 1, start state 0x7F). The source sends the period's last 8 bits, the whole period of 127 bits and then its first 8 bits, and the fifth stage's differential output is written to eye_RATE. The opening is vertical, at the eye centre, over the 127 bits after the lead. Each of those bits is sampled at one lag after the middle of the source's bit, and the opening at that lag is the least sample of the ones less the greatest sample of the zeros. The eye centre is the lag, in steps of UI/32 up to 8 UI, where the opening is largest, so the chain's own delay is taken out. The eye rate is where the opening falls through half of the chain's settled full differential swing (the swing of Z plus that of ZN), interpolated linearly between the two rates tried that bracket it.
 
-The PRBS runs take most of the time (about 18 s each for ucml_buf, against 27 s for the whole stage part), so only four are made: 1 Gb/s, and 0.75, 1.0 and 1.3 times the one-pole estimate from the stage delay (see the hand figures below). The estimate is low for a cell whose delay is mostly that of an inner stage. ucml_dly at its slow setting has edges as sharp as at its fast setting, and its eye is still half open at 1.3 times the estimate. When that happens the chain part is run again with 1.3 and 1.7 times the highest share added, and once more after that. The run fails when the eye is still half open after three runs, or no longer at 1 Gb/s.
+The PRBS runs take most of the time, and each costs about the same whatever its rate, so only three are made, each at a step of a fifth of a bit: 1 Gb/s, and 0.8 and 1.5 times the one-pole estimate from the stage delay (see the hand figures below). The cells' eye rates come out at 0.86 to 1.40 times the estimate, so the two shares bracket them. These choices keep the table's part of CI near a third of its hour. Against four runs at 0.75, 1.0 and 1.3 times the estimate and a step of a tenth of a bit (`python -m ucslices char`, the code before this change), the eye rates came out 0% to 2% lower for ucml_buf, ucml_buf2 and ucml_xor2 and 0% to 9% lower for ucml_dly, whose eye closes less linearly between the two shares. If the eye is still half open at the higher share, the chain part is run again with 1.3 and 1.7 times that share added, and once more after that. The run fails when the eye is still half open after three runs, or no longer at 1 Gb/s.
 
 ## Columns
 
@@ -76,26 +76,25 @@ typ (mos_tt, 1.20 V, 25 C):
 
 | Cell | Mode | swing_v | tail_ua | self_ff | delay_rise_ps, delay_fall_ps | z_rise_ps, z_fall_ps | zn_rise_ps, zn_fall_ps | stage_rate_gbps | chain_swing_v | steer_pct | eye_low_v | eye_rate_gbps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ucml_buf | - | 0.336 | 120.4 | 14.9 | 76.7, 76.7 | 111.2, 246.9 | 115.5, 270.2 | 2.23 | 0.336 | 99.4 | 0.652 | 2.71 |
-| ucml_buf2 | - | 0.336 | 240.7 | 28.5 | 50.0, 50.2 | 78.0, 154.2 | 80.6, 171.1 | 3.42 | 0.336 | 99.4 | 0.667 | 3.82 |
-| ucml_xor2 | b0 | 0.320 | 118.6 | 23.4 | 80.9, 85.5 | 138.6, 281.0 | 145.6, 262.2 | 1.87 | 0.319 | 99.1 | 0.601 | 2.27 |
-| ucml_xor2 | b1 | 0.320 | 118.5 | 21.2 | 82.5, 86.8 | 140.1, 303.6 | 145.4, 252.6 | 1.85 | 0.319 | 99.1 | 0.597 | 2.22 |
-| ucml_dly | fast | 0.318 | 178.2 | 31.4 | 110.0, 109.5 | 185.0, 324.1 | 183.4, 358.8 | 1.51 | 0.317 | 99.0 | 0.547 | 1.75 |
-| ucml_dly | slow | 0.320 | 178.2 | 30.5 | 162.6, 166.1 | 171.6, 339.8 | 173.5, 329.1 | 1.62 | 0.320 | 99.4 | 0.589 | 1.88 |
-| ucml_dly | mid | 0.338 | 180.1 | 31.4 | 127.4, 128.8 | 170.1, 300.8 | 172.9, 306.0 | 1.58 | 0.338 | 99.8 | 0.626 | 2.07 |
+| ucml_buf | - | 0.336 | 120.4 | 14.9 | 76.7, 76.7 | 111.2, 246.9 | 115.5, 270.2 | 2.23 | 0.336 | 99.4 | 0.655 | 2.69 |
+| ucml_buf2 | - | 0.336 | 240.7 | 28.5 | 50.0, 50.2 | 78.0, 154.2 | 80.6, 171.1 | 3.42 | 0.336 | 99.4 | 0.668 | 3.74 |
+| ucml_xor2 | b0 | 0.320 | 118.6 | 23.4 | 80.9, 85.5 | 138.6, 281.0 | 145.6, 262.2 | 1.87 | 0.319 | 99.1 | 0.601 | 2.25 |
+| ucml_xor2 | b1 | 0.320 | 118.5 | 21.2 | 82.5, 86.8 | 140.1, 303.6 | 145.4, 252.6 | 1.85 | 0.319 | 99.1 | 0.597 | 2.20 |
+| ucml_dly | fast | 0.318 | 178.2 | 31.4 | 110.0, 109.5 | 185.0, 324.1 | 183.4, 358.8 | 1.51 | 0.317 | 99.0 | 0.541 | 1.75 |
+| ucml_dly | slow | 0.320 | 178.2 | 30.5 | 162.6, 166.1 | 171.6, 339.8 | 173.5, 329.1 | 1.62 | 0.320 | 99.4 | 0.578 | 1.82 |
+| ucml_dly | mid | 0.338 | 180.1 | 31.4 | 127.4, 128.8 | 170.1, 300.8 | 172.9, 306.0 | 1.58 | 0.338 | 99.8 | 0.618 | 1.88 |
 
 slow (mos_ss, 1.08 V, 125 C):
 
 | Cell | Mode | swing_v | tail_ua | self_ff | delay_rise_ps, delay_fall_ps | z_rise_ps, z_fall_ps | zn_rise_ps, zn_fall_ps | stage_rate_gbps | chain_swing_v | steer_pct | eye_low_v | eye_rate_gbps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ucml_buf | - | 0.329 | 113.4 | 14.3 | 81.7, 81.8 | 124.3, 245.3 | 128.9, 265.3 | 2.23 | 0.328 | 98.3 | 0.634 | 2.51 |
-| ucml_buf2 | - | 0.329 | 226.6 | 27.3 | 54.0, 54.2 | 87.7, 157.4 | 90.5, 172.2 | 3.34 | 0.328 | 98.3 | 0.651 | 3.51 |
-| ucml_xor2 | b0 | 0.311 | 111.3 | 22.6 | 87.3, 91.9 | 155.6, 280.4 | 163.4, 259.6 | 1.84 | 0.307 | 97.4 | 0.569 | 2.08 |
-| ucml_xor2 | b1 | 0.311 | 111.2 | 20.6 | 89.1, 93.2 | 157.4, 301.4 | 163.1, 251.9 | 1.82 | 0.307 | 97.4 | 0.564 | 2.04 |
-| ucml_dly | fast | 0.309 | 167.4 | 30.0 | 118.1, 117.8 | 207.1, 327.9 | 205.9, 357.9 | 1.49 | 0.305 | 97.2 | 0.506 | 1.61 |
-| ucml_dly | slow | 0.311 | 167.4 | 29.9 | 175.8, 179.3 | 198.7, 354.8 | 201.5, 339.4 | 1.53 | 0.310 | 98.1 | 0.557 | 1.70 |
-| ucml_dly | mid | 0.336 | 169.6 | 31.0 | 137.5, 139.1 | 192.6, 312.1 | 196.1, 314.1 | 1.53 | 0.336 | 99.5 | 0.614 | 1.90 |
-
+| ucml_buf | - | 0.329 | 113.4 | 14.3 | 81.7, 81.8 | 124.3, 245.3 | 128.9, 265.3 | 2.23 | 0.328 | 98.3 | 0.637 | 2.51 |
+| ucml_buf2 | - | 0.329 | 226.6 | 27.3 | 54.0, 54.2 | 87.7, 157.4 | 90.5, 172.2 | 3.34 | 0.328 | 98.3 | 0.652 | 3.47 |
+| ucml_xor2 | b0 | 0.311 | 111.3 | 22.6 | 87.3, 91.9 | 155.6, 280.4 | 163.4, 259.6 | 1.84 | 0.307 | 97.4 | 0.571 | 2.07 |
+| ucml_xor2 | b1 | 0.311 | 111.2 | 20.6 | 89.1, 93.2 | 157.4, 301.4 | 163.1, 251.9 | 1.82 | 0.307 | 97.4 | 0.566 | 2.02 |
+| ucml_dly | fast | 0.309 | 167.4 | 30.0 | 118.1, 117.8 | 207.1, 327.9 | 205.9, 357.9 | 1.49 | 0.305 | 97.2 | 0.497 | 1.60 |
+| ucml_dly | slow | 0.311 | 167.4 | 29.9 | 175.8, 179.3 | 198.7, 354.8 | 201.5, 339.4 | 1.53 | 0.310 | 98.1 | 0.543 | 1.64 |
+| ucml_dly | mid | 0.336 | 169.6 | 31.0 | 137.5, 139.1 | 192.6, 312.1 | 196.1, 314.1 | 1.53 | 0.336 | 99.5 | 0.607 | 1.76 |
 ucml_buf's row is the same, figure for figure, with the share read over the VSS current as before and with the share read from the output currents (`python -m ucslices char --corner typ ucml_buf`, run before and after the change).
 
 A falling output is about twice as slow as a rising one. The loads are in triode, and their incremental resistance at the full drop is about twice the R that the replica loop sets, so the last part of a fall settles slowly. The first drawing at this point had ZN fall in 336 ps against Z's 189 ps at typ, because AN alone coupled into the bias lines and kicked them at every edge (design review B-1). Since the outputs cross the tail as a twisted pair, the two falls are within 9% of each other for ucml_buf and 11% for ucml_buf2.
@@ -114,8 +113,8 @@ A falling output is about twice as slow as a rising one. The loads are in triode
 | z_rise_ps, zn_rise_ps | triode load rise with the driver's rise | -20%, -17% | -17%, -13% |
 | z_fall_ps, zn_fall_ps | triode load fall with the driver's fall | -16%, -8% | -12%, -5% |
 | chain_swing_v | Ibias R times the steered share | -1% | +4% |
-| eye_low_v | the chain's full differential swing, twice chain_swing_v | -3% | -3% |
-| eye_rate_gbps | 1 / (sqrt(5) ln 4 tau), tau = delay / ln 2 | -7% | -8% |
+| eye_low_v | the chain's full differential swing, twice chain_swing_v | -2% | -3% |
+| eye_rate_gbps | 1 / (sqrt(5) ln 4 tau), tau = delay / ln 2 | -8% | -8% |
 
 The columns are ucml_buf's, from `python -m ucslices hand --corner typ ucml_buf` and `--corner slow`. The stage rate sits nearest the limit, because a 1010 bit must also wait out the slow end of each fall, which a one-pole estimate does not see.
 

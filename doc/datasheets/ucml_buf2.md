@@ -33,7 +33,7 @@ These figures are from the extracted netlist (build/extracted/ucml_buf2.spice, c
 | single-stage 1010 rate with 90% of the swing | 3.42 | 3.34 | Gb/s | B |
 | swing a chain of five settles to | 0.336 | 0.328 | V | B |
 | share of the tail steered at that swing | 99.4 | 98.2 | % | B |
-| PRBS7 rate with the chain's eye open by half its swing | 3.82 | 3.51 | Gb/s | B |
+| PRBS7 rate with the chain's eye open by half its swing | 3.74 | 3.47 | Gb/s | B |
 | load per output, three ucml_buf gates and 2 fF of wire | 25.74 | 25.02 | fF | B |
 | own output capacitance, a side | 28.52 | 27.32 | fF | B |
 | power, VDD times the tail current | 0.289 | 0.245 | mW | A |

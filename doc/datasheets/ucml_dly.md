@@ -129,12 +129,12 @@ The CML table (see the CML table document) runs ucml_dly in a chain of copies of
 | share of the output pairs' current steered in the chain | 1, 0 | 99.0 | 97.2 | % |
 |  | 0, 1 | 99.4 | 98.1 | % |
 |  | 1, 1 and 0, 0 | 99.8 | 99.5 | % |
-| PRBS7 eye opening of the chain at 1 Gb/s | 1, 0 | 0.547 | 0.506 | V |
-|  | 0, 1 | 0.589 | 0.557 | V |
-|  | 1, 1 and 0, 0 | 0.626 | 0.614 | V |
-| PRBS7 rate with half the eye open | 1, 0 | 1.75 | 1.61 | Gb/s |
-|  | 0, 1 | 1.88 | 1.70 | Gb/s |
-|  | 1, 1 and 0, 0 | 2.07 | 1.90 | Gb/s |
+| PRBS7 eye opening of the chain at 1 Gb/s | 1, 0 | 0.541 | 0.497 | V |
+|  | 0, 1 | 0.578 | 0.543 | V |
+|  | 1, 1 and 0, 0 | 0.618 | 0.607 | V |
+| PRBS7 rate with half the eye open | 1, 0 | 1.75 | 1.60 | Gb/s |
+|  | 0, 1 | 1.82 | 1.64 | Gb/s |
+|  | 1, 1 and 0, 0 | 1.88 | 1.76 | Gb/s |
 
 The settings 1, 1 and 0, 0 gave the same figures within 0.1 ps and 0.1 mV when the table ran both, on the layout before the pairs were balanced. The supply current counts both half tails and the first stage of the slow path, and the steered share counts only the current of the pairs on Z and ZN.
 

@@ -71,8 +71,8 @@ The CML table (see the CML table document) runs ucml_xor2 in a chain of copies o
 | 1010 rate kept at 90% of the swing, one stage | 1.87 | 1.85 | 1.84 | 1.82 | Gb/s |
 | settled swing of the fifth stage of a chain | 0.319 | 0.319 | 0.307 | 0.307 | V |
 | share of the tail steered in the chain | 99.1 | 99.1 | 97.4 | 97.4 | % |
-| PRBS7 eye opening of the chain at 1 Gb/s | 0.601 | 0.597 | 0.569 | 0.564 | V |
-| PRBS7 rate with half the eye open | 2.27 | 2.22 | 2.08 | 2.04 | Gb/s |
+| PRBS7 eye opening of the chain at 1 Gb/s | 0.601 | 0.597 | 0.571 | 0.566 | V |
+| PRBS7 rate with half the eye open | 2.25 | 2.20 | 2.07 | 2.02 | Gb/s |
 
 The lane load is 25.7 fF at typ and 25.0 fF at slow, three times the ucml_buf load of Run A, so these delays are about twice Run A's. The slower delay lies 5.5% to 10.9% (typ) below 0.69 R C with R = 2.83 kOhm and C the lane load plus the own capacitance. Z falls 7% (b0) and 20% (b1) slower than ZN at typ. Z leaves the pair on Metal2 under the VDD strap and ZN over the tail node on Metal1, and the cause of the difference is not isolated.
 

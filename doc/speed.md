@@ -14,7 +14,7 @@ The MCML gates now run at a swing of 0.34 V on a 120 uA tail, with 4 um pairs an
 
 "4 x 1 um" is four fingers of 1 um each. The tail and the mirror's diode are made of the same finger, so the tail carries exactly 12/5 of IREF when its drain sits at the diode's voltage. Gates with a lower pair (ucml_xor2, ucml_and2, ucml_mux2, ucml_dly) need 8 um switches under it, as explained below.
 
-At the slow corner the lane with this point keeps a half-swing PRBS7 eye up to 5.7 Gb/s, but a 1010 pattern at 5 Gb/s leaves only 0.220 V of swing at its output, against the 0.25 V of slice_1_swing. No point in reach of the locked limits gets there, for the reason given in "Why the lane misses 0.25 V at 5 Gb/s". On the drawn cells the one-lane slice keeps only 0.114 V at slow, as "The lane on the drawn cells" shows.
+At the slow corner the lane with this point keeps a half-swing PRBS7 eye up to 5.7 Gb/s, but a 1010 pattern at 5 Gb/s leaves only 0.220 V of swing at its output, against the 0.25 V of slice_1_swing. No point in reach of the locked limits gets there, for the reason given in "Why the lane misses 0.25 V at 5 Gb/s". On the drawn cells the one-lane slice keeps only 0.121 V at slow, as "The lane on the drawn cells" shows.
 
 ## How the study was run
 
@@ -169,17 +169,17 @@ The review of this point (doc/design_review.rst, R5-1 to R5-6) found that load m
 
 The one-lane slice, tiled and routed from the drawn ucml_dly, ucml_buf2 and ucml_xor2, is measured on its extracted netlist by its own testbench (`benches/slice_1.sp`), which `signoff` runs for slice_1_swing and slice_1_rate. Its output Q is net G of the study's lane, since ucml_and2 and ucml_mux2 are not in the slice yet. D is driven by a ucml_buf on an ideal 0.34 V source with 20 ps edges and 2 fF of wire a side, as in the study. Q and QN carry a ucml_buf's input, whose 4 um pair stands in for ucml_and2's A, and 2 fF of wire a side. ucml_dly is on its fast path (FAST = 1, SLOW = 0), POL = 0, EN = 1 and ISO = 0, and the bias is the ideal fixture of `benches/ucml_buf.sp`.
 
-The 1010 swing is read as in the study, over bits 16 to 32. The eye is that of the CML table's chain, with the same PRBS7 generator, start state and eye measure, and the eye rate is where it falls to half of the settled differential swing, interpolated between the two rates around it in the list 2, 3, 3.5, 4, 4.5, 5, 5.5, 6, 8, 10 and 12 Gb/s.
+The 1010 swing is read as in the study, over bits 16 to 32. The eye is that of the CML table's chain, with the same PRBS7 generator, start state and eye measure, and the eye rate is where it falls to half of the settled differential swing, interpolated between the two rates around it in the list 2, 3, 4, 5 and 6 Gb/s.
 
-Runs: `signoff sim signoff/ucslices.toml slice_1 --corner typ` and `signoff sim signoff/ucslices.toml slice_1 --corner slow --out build/signoff_slow`.
+Run: the bench as `signoff run signoff/ucslices.toml` ran it in the clean-clone CI run of main at commit ee8e7cf, on the balanced ucml_xor2 and ucml_dly (`signoff sim signoff/ucslices.toml slice_1 --corner typ` and `--corner slow` give the same).
 
 | Figure | typ | slow | Row |
 |---|---|---|---|
 | settled swing of Q and QN (V) | 0.321 | 0.312 | |
-| 1010 swing at 2 Gb/s (V) | 0.297 | 0.281 | |
-| 1010 swing at 2.5 Gb/s (V) | 0.272 | 0.251 | |
-| 1010 swing at 5 Gb/s (V) | 0.141 | 0.114 | slice_1_swing, 0.25 V to 0.40 V, missed |
-| eye rate (Gb/s) | 4.07 | 3.69 | slice_1_rate, at least 10 (stretch), missed |
+| 1010 swing at 2 Gb/s (V) | 0.299 | 0.282 | |
+| 1010 swing at 2.5 Gb/s (V) | 0.276 | 0.254 | |
+| 1010 swing at 5 Gb/s (V) | 0.148 | 0.121 | slice_1_swing, 0.25 V to 0.40 V, missed |
+| eye rate (Gb/s) | 4.11 | 3.76 | slice_1_rate, at least 10 (stretch), missed |
 
 The slice holds 0.25 V up to 2.5 Gb/s at both corners. At 5 Gb/s it keeps less than half of its settled swing, far below the 0.220 V that the five schematic stages keep at slow.
 
@@ -189,11 +189,11 @@ The study's own lane deck was run again at slow with the extracted ucml_buf and 
 
 | At slow | D | E, after ucml_dly | F, after ucml_buf2 | G, slice_1's Q | Eye rate at G (Gb/s) | Settled at G (V) |
 |---|---|---|---|---|---|---|
-| 1010 swing at 5 Gb/s, slice_1 (V) | 0.249 | 0.157 | 0.152 | 0.117 | 3.69 | 0.312 |
+| 1010 swing at 5 Gb/s, slice_1 (V) | 0.250 | 0.155 | 0.156 | 0.121 | 3.76 | 0.312 |
 | 1010 swing at 5 Gb/s, study (V) | 0.258 | 0.173 | 0.160 | 0.128 | 3.87 | 0.311 |
 
-The swings here are half the differential peak to peak. At Q of the slice that is 0.117 V, against 0.114 V for the smaller single-ended side that the row takes.
+The swings here are half the differential peak to peak. At Q of the slice that is 0.121 V, as for the smaller single-ended side that the row takes.
 
-Both settle to the same swing, and at G the slice is 9% lower in 1010 swing and 5% lower in eye rate. The gap starts on D, which ucml_dly's input loads, is widest after ucml_dly and opens again at ucml_xor2, the two cells that are drawn in the slice and stand-ins in the study. The two eye rates are also read on different bits, since the study's PRBS7 generator and lead are its own. The stand-ins carry ucml_buf's pin wiring (1.30 fF a data input, 5.33 fF an output), but the capacitors at the drawn cells' pins in `build/extracted` add up to about 8 fF on each input of ucml_dly, 14 fF on each of its outputs and 14 fF on ucml_xor2's AN (5.3 fF on A). The slice's F has no ucml_mux2 D1 on it, which the study's has, so it loses less there.
+Both settle to the same swing, and at G the slice is 5% lower in 1010 swing and 3% lower in eye rate. The gap starts on D, which ucml_dly's input loads, is widest after ucml_dly and opens again at ucml_xor2, the two cells that are drawn in the slice and stand-ins in the study. The two eye rates are also read on different bits, since the study's PRBS7 generator and lead are its own. The stand-ins carry ucml_buf's pin wiring (1.30 fF a data input, 5.33 fF an output), but the capacitors at the drawn cells' pins in `build/extracted` add up to about 8 fF on each input of ucml_dly and 14 fF on each of its outputs. ucml_xor2's inputs carry 2.9 fF (A) and 3.8 fF (AN) since its redraw, against 5.3 fF and 13.7 fF before. The slice's F has no ucml_mux2 D1 on it, which the study's has, so it loses less there.
 
 The study's drawn lane keeps only 0.096 V at 5 Gb/s at its own Q, after ucml_and2 and ucml_mux2, against 0.220 V on schematic devices. The drawn cells' wiring, more than the slice's routing, thus takes the lane this far below the row.

@@ -540,7 +540,7 @@ def _def_pin(cursor, design):
         elif key == "USE":
             pin.use = words[index + 2]
             index += 3
-        elif key in ("DIRECTION",):
+        elif key == "DIRECTION":
             index += 3
         elif key == "SPECIAL":
             index += 2
@@ -570,8 +570,6 @@ def _def_pin(cursor, design):
                 pin.shapes.append((layer, _place_rect(rect, 0.0, 0.0, orient, x, y)))
             shapes = []
             index += 7
-        elif key in ("POLYGON", "VIA"):
-            cursor.fail(f"pin {pin.name}: + {key} is not read")
         else:
             cursor.fail(f"pin {pin.name}: + {key} is not read")
     if shapes:

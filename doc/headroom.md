@@ -167,7 +167,7 @@ The bias is the tighter limit. VBN and VBP are referred to ucml_bias's own rails
 
 | Corner | Lane current (mA) | VDD drop (mV) | VSS drop (mV) | Largest ratio |
 |---|---|---|---|---|
-| slow (125 C) | 0.509 | 1.7 | 1.6 | 0.258 |
-| fast (-40 C) | 0.581 | 1.7 | 1.7 | 0.381 |
+| slow (125 C) | 0.509 | 1.7 | 1.6 | 0.256 |
+| fast (-40 C) | 0.581 | 1.7 | 1.7 | 0.378 |
 
-The largest ratio is on the VDD Metal1 rail at the lane's right end, by ucml_xor2 (0.168 mA at fast on 0.44 um, against 0.44 mA). The slice has ucml_dly, ucml_buf2 and ucml_xor2 only, so it draws less than the fixture lane above, and its feeds every 20 um keep the drop under the 4 mV and 5 mV of R5-3. `make check` runs `make density`, which fails when any segment is over its limit.
+The largest ratio is on the VDD Metal1 rail at the lane's right end, by ucml_xor2 (0.166 mA at fast on 0.44 um, against 0.44 mA). The figures are those of `make density` in the clean-clone CI run of main at ee8e7cf. The slice has ucml_dly, ucml_buf2 and ucml_xor2 only, so it draws less than the fixture lane above, and its feeds every 20 um keep the drop under the 4 mV and 5 mV of R5-3. `make check` runs `make density`, which fails when any segment is over its limit.

@@ -42,8 +42,10 @@ First review
      - The load is taken per net from the lane netlist. The lane's rate is a
        reported figure with a stretch row and gates nothing.
      - For ucml_buf's own output, the char bench loads it with three pairs
-       and the wire. The lane rate (slice_1_rate) comes with the lane slice
-       and is pending.
+       and the wire. ``benches/slice_1.sp`` measures the lane on the
+       extracted slice at typ and slow for slice_1_swing and the stretch row
+       slice_1_rate (4.11 and 3.76 Gb/s in the CI run of ee8e7cf). The swing
+       row misses and stays pending (spec:slice_1_swing).
    * - DR-3
      - In ucml_dly, FAST = SLOW = 1 sends twice the tail into the load (a
        0.60 V swing, or a saturated load), and FAST = SLOW = 0 leaves both
@@ -96,8 +98,8 @@ First review
        ``tests/test_template.py``. Our own current-density check over the
        lane's supply network (``python -m ucslices density``,
        ``tests/test_density.py``) and the rail drop in ``doc/headroom.md``,
-       so far on fixtures of the drawn cells. The run on the lane slice is
-       pending (brief:current_density).
+       on fixtures of the drawn cells and, through ``make density`` in CI,
+       on the routed one-lane slice (largest ratio 0.378 at fast).
    * - DR-7
      - build and char wrote straight into the committed lef/ and lib/, so CI
        overwrote the committed views before they were compared, and a stale
@@ -115,8 +117,10 @@ First review
      - The target is restated as 900 um2 for one lane with its own crossing
        cells. MCML blocks may raise their NWell edge, because they never abut
        kit cells.
-     - The specification's goal on slice_1.area_um2 and ``doc/area.md``.
-       Pending with the lane slice (step 3) and the area report (step 4).
+     - The specification's goal on slice_1.area_um2 and ``doc/area.md``,
+       which sets every cell beside its minimum-rule variant and its
+       nearest kit cell. The one-lane slice measures 962.28 um2 against
+       900 um2 and stays pending (goals:slice_1.area_um2).
 
 Second review of the plan
 -------------------------
@@ -419,8 +423,9 @@ devices with the ideal bias fixture of the change.
      - ``doc/headroom.md`` gets a limit on the rail offset between
        ucml_bias and each gate (under about 4 mV on VSS and 5 mV on VDD),
        or the bias travels as currents to local diodes in ucml_tap.
-     - The rail drop of the lane's supply network, with the lane slice.
-       Pending (review:R5-3, brief:current_density).
+     - The rail drop of the lane's supply network in ``doc/headroom.md``,
+       1.7 mV on the routed one-lane slice. Pending until ucml_bias and a
+       four-lane block exist (review:R5-3).
    * - R5-4
      - The nominal tail is 111.2 uA at slow and 129.5 uA at fast, so the
        108 uA to 132 uA band leaves little for mismatch: 10 of 60 samples

@@ -11,7 +11,13 @@ set fillers {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
 set rail_width 0.44
 set strap_width 1.0
 
-source $here/common.tcl
+proc fail {message} {
+    utl::error FLW 1 $message
+}
+
+proc um {value} {
+    return [expr {$value / double([[ord::get_db_block] getDbUnitsPerMicron])}]
+}
 
 # only our own files, since build/block holds the slice too
 file mkdir $out
@@ -28,12 +34,54 @@ read_verilog $here/echo.v
 link_design echo
 set block [ord::get_db_block]
 
-set site [core_site]
+set site NULL
+foreach lib [[ord::get_db] getLibs] {
+    if {[set found [$lib findSite CoreSite]] ne "NULL"} {
+        set site $found
+    }
+}
+if {$site eq "NULL"} {
+    fail "no LEF defines CoreSite"
+}
 set site_width [um [$site getWidth]]
 set row_height [um [$site getHeight]]
 
 # tall cells and the height of their VDDH track
-lassign [tall_cells $block $site $tall] tall_width vddh_centre track_width
+set tall_width 0.0
+set vddh_centre ""
+foreach name $tall {
+    set master [[$block findInst $name] getMaster]
+    set cell [$master getName]
+    if {[$master getHeight] != 2 * [$site getHeight]} {
+        fail "$cell is not two rows high"
+    }
+    set tall_width [expr {$tall_width + [um [$master getWidth]]}]
+    set term [$master findMTerm VDDH]
+    if {$term eq "NULL"} {
+        fail "$cell has no VDDH pin"
+    }
+    set boxes {}
+    foreach pin [$term getMPins] {
+        foreach box [$pin getGeometry] {
+            if {[[$box getTechLayer] getName] eq "Metal3"} {
+                lappend boxes $box
+            }
+        }
+    }
+    if {[llength $boxes] != 1} {
+        fail "$cell has [llength $boxes] Metal3 shapes on VDDH, not one track"
+    }
+    set box [lindex $boxes 0]
+    if {[$box xMin] != 0 || [$box xMax] != [$master getWidth]} {
+        fail [format "%s has VDDH on Metal3 from %g to %g um, not across its width" $cell [um [$box xMin]] [um [$box xMax]]]
+    }
+    set centre [um [expr {([$box yMin] + [$box yMax]) / 2}]]
+    if {$vddh_centre ne "" && $centre != $vddh_centre} {
+        fail [format "%s has VDDH at %g um, %s at %g um" $cell $centre [[[$block findInst [lindex $tall 0]] getMaster] getName] $vddh_centre]
+    }
+    set vddh_centre $centre
+    set track_width [um [expr {[$box yMax] - [$box yMin]}]]
+}
 
 # floorplan: two row pairs, the tall cells abutted at the left of the lower pair
 set margin_x [expr {6 * $site_width}]
@@ -117,9 +165,35 @@ source $platform/fastroute.tcl
 global_route
 detailed_route -output_drc $out/echo_drc.rpt -verbose 1
 
-check_routed $out/echo_drc.rpt
+if {![design_is_routed -verbose]} {
+    fail "the block has unrouted nets"
+}
+set violations 0
+set report [open $out/echo_drc.rpt]
+foreach line [split [read $report] "\n"] {
+    if {[string match "violation type:*" [string trim $line]]} {
+        incr violations
+    }
+}
+close $report
+if {$violations} {
+    fail "detailed_route left $violations violations, see $out/echo_drc.rpt"
+}
 
 write_db $out/echo.odb
 write_def $out/echo.def
 
-stream_gds $platform $kit echo $out $out/klayout.lyt $cells build
+# GDS: the DEF with the kit's and our cells merged in by the flow's KLayout script
+set lefs [list $platform/lef/sg13g2_tech.lef $kit/lef/sg13g2_stdcell.lef]
+set layouts [list $kit/gds/sg13g2_stdcell.gds]
+foreach cell $cells {
+    lappend lefs build/lef/$cell.lef
+    lappend layouts build/gds/$cell.gds
+}
+exec python3 $::env(FLOW_HOME)/util/generate_klayout_tech.py --template $platform/sg13g2.lyt \
+    --output $out/klayout.lyt --lef-files {*}$lefs --reference-dir $out \
+    --map-files $platform/sg13g2.map >@stdout 2>@stderr
+set ::env(GDS_ALLOW_EMPTY) ""
+exec klayout -zz -rd design_name=echo -rd in_def=$out/echo.def -rd in_files=[join $layouts] \
+    -rd seal_file= -rd out_file=$out/echo.gds -rd tech_file=$out/klayout.lyt \
+    -rd layer_map=$platform/sg13g2.map -r $::env(FLOW_HOME)/util/def2stream.py >@stdout 2>@stderr

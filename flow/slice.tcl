@@ -23,7 +23,17 @@ set gap_sites 6
 # first site right of the core. Its row stays, so the rails still meet the lane's.
 set keepout_sites 1
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
+proc fail {message} {
+    utl::error FLW 1 $message
+}
+
+proc um {value} {
+    return [expr {$value / double([[ord::get_db_block] getDbUnitsPerMicron])}]
+}
+
+proc dbu {value} {
+    return [expr {round($value * [[ord::get_db_block] getDbUnitsPerMicron])}]
+}
 
 set_thread_count 1
 
@@ -38,7 +48,15 @@ link_design $design
 set block [ord::get_db_block]
 set tech [[ord::get_db] getTech]
 
-set site [core_site]
+set site NULL
+foreach lib [[ord::get_db] getLibs] {
+    if {[set found [$lib findSite CoreSite]] ne "NULL"} {
+        set site $found
+    }
+}
+if {$site eq "NULL"} {
+    fail "no LEF defines CoreSite"
+}
 set site_width [um [$site getWidth]]
 set row_height [um [$site getHeight]]
 if {abs($core_height - $row_height) > 1e-6} {
@@ -46,7 +64,41 @@ if {abs($core_height - $row_height) > 1e-6} {
 }
 
 # tall cells and the height of their VDDH track
-lassign [tall_cells $block $site $row] tall_width vddh_centre track_width
+set tall_width 0.0
+set vddh_centre ""
+foreach name $row {
+    set master [[$block findInst $name] getMaster]
+    set cell [$master getName]
+    if {[$master getHeight] != 2 * [$site getHeight]} {
+        fail "$cell is not two rows high"
+    }
+    set tall_width [expr {$tall_width + [um [$master getWidth]]}]
+    set boxes {}
+    set term [$master findMTerm VDDH]
+    if {$term eq "NULL"} {
+        fail "$cell has no VDDH pin"
+    }
+    foreach pin [$term getMPins] {
+        foreach box [$pin getGeometry] {
+            if {[[$box getTechLayer] getName] eq "Metal3"} {
+                lappend boxes $box
+            }
+        }
+    }
+    if {[llength $boxes] != 1} {
+        fail "$cell has [llength $boxes] Metal3 shapes on VDDH, not one track"
+    }
+    set box [lindex $boxes 0]
+    if {[$box xMin] != 0 || [$box xMax] != [$master getWidth]} {
+        fail [format "%s has VDDH on Metal3 from %g to %g um, not across its width" $cell [um [$box xMin]] [um [$box xMax]]]
+    }
+    set centre [um [expr {([$box yMin] + [$box yMax]) / 2}]]
+    if {$vddh_centre ne "" && $centre != $vddh_centre} {
+        fail [format "%s has VDDH at %g um, the other tall cell at %g um" $cell $centre $vddh_centre]
+    }
+    set vddh_centre $centre
+    set track_width [um [expr {[$box yMax] - [$box yMin]}]]
+}
 
 # floorplan: the core in the lower row at the left edge, the tall cells at the right
 # Rows lie only right of the core, so no kit rail or via stack lands in the lane.
@@ -187,10 +239,36 @@ global_route
 # via above them. Asking for six makes it find that via.
 detailed_route -output_drc $out/${design}_drc.rpt -verbose 1 -min_access_points 6
 
-check_routed $out/${design}_drc.rpt
+if {![design_is_routed -verbose]} {
+    fail "the block has unrouted nets"
+}
+set violations 0
+set report [open $out/${design}_drc.rpt]
+foreach line [split [read $report] "\n"] {
+    if {[string match "violation type:*" [string trim $line]]} {
+        incr violations
+    }
+}
+close $report
+if {$violations} {
+    fail "detailed_route left $violations violations, see $out/${design}_drc.rpt"
+}
 
 write_db $out/$design.odb
 write_def $out/$design.def
 write_abstract_lef -bloat_occupied_layers $out/$design.lef
 
-stream_gds $platform $kit $design $out $out/$design.lyt $cells $views
+# GDS: the DEF with the kit's and our cells merged in by the flow's KLayout script
+set lefs [list $platform/lef/sg13g2_tech.lef $kit/lef/sg13g2_stdcell.lef]
+set layouts [list $kit/gds/sg13g2_stdcell.gds]
+foreach cell $cells {
+    lappend lefs $views/lef/$cell.lef
+    lappend layouts $views/gds/$cell.gds
+}
+exec python3 $::env(FLOW_HOME)/util/generate_klayout_tech.py --template $platform/sg13g2.lyt \
+    --output $out/$design.lyt --lef-files {*}$lefs --reference-dir $out \
+    --map-files $platform/sg13g2.map >@stdout 2>@stderr
+set ::env(GDS_ALLOW_EMPTY) ""
+exec klayout -zz -rd design_name=$design -rd in_def=$out/$design.def -rd in_files=[join $layouts] \
+    -rd seal_file= -rd out_file=$out/$design.gds -rd tech_file=$out/$design.lyt \
+    -rd layer_map=$platform/sg13g2.map -r $::env(FLOW_HOME)/util/def2stream.py >@stdout 2>@stderr

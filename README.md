@@ -171,7 +171,7 @@ The run takes about 20 s. `signoff run signoff/ucslices.toml --only drc,lvs,pex,
 | routed | uses ucml_dly, ucml_buf2, ucml_xor2, ls_up and iso_lo as now drawn; drc no violation; lvs 47 devices match |
 | slice_1.area_um2 | 954.5 um2 (the layout's extent with the rails, straps and wells past the boundary) against the 900 um2 goal, open in `signoff/pending` |
 
-ls_dn and iso_hi stay open for the routed check, since neither is drawn. The logic, liberty and arcs checks of slice_1 wait for a lane model, which needs those of ucml_dly and ucml_xor2.
+ls_dn and iso_hi stay open for the routed check, since neither is drawn. The delays of `cells/slice_1.v` are sums of the cells' CML table rows, taken at three gates a side, and of Liberty arcs at 23.4 fF, without the slice's own loads and wiring, so they are not the slice's delays. D to Q is longer than on the extracted slice and ISO to ENECHO shorter, and min is typ, not a fast-corner figure.
 
 ## Sign-off
 

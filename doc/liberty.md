@@ -43,6 +43,8 @@ Every charge is counted less the standing current of its source, taken from the 
 
 The charge that flows between ls_up's input and Q through MN2 counts as input capacitance, so ls_up's A has a much larger fall capacitance than rise capacitance.
 
+The A-to-X tables are for a straight ramp on A. A kit gate on A is held off its rail by the current through MN2, so ls_up switches later than its Liberty says, most when A rises, and STA through ls_up is optimistic.
+
 ## Results
 
 These figures are from lib/ucslices_typ.lib and lib/ucslices_slow.lib, characterised on build/extracted/iso_lo.spice and ls_up.spice (Magic, capacitance only). Delays, slews and energies are at 0.0966 ns of input slew and 0.0234 pF of load, the point that the Verilog models use.

@@ -346,12 +346,12 @@ A, and the load is 10 fF and an hv inverter on X.
        specification has no limit for it, so it stays open
        (review:R4-3).
    * - R4-4
-     - Near the trip level VDDH draws up to 1.7 uA (ff, -40 C, VDD 0.55 V,
-       resid_i.sp) while the latch fights the default pull-up.
+     - VDDH draws far more than its static current while VDD is between
+       about 0.5 V and X's switching level, most on a rising VDD with
+       A = VDD.
      - low
-     - Stated on the datasheet, with the trip level. VDD is expected to
-       pass that band during a ramp, not to stay in it.
-     - The datasheet. No run gates it.
+     - Stated on the datasheet, without a figure.
+     - No run gates it.
    * - R4-5
      - VDDH ramped over 1 ms with VDD at 0.3 V and A = VDD: X follows VDDH
        up to 2.0 V and falls only once VDDH passes 2.06 V (tt, 25 C,

@@ -35,19 +35,19 @@ Every figure is from the extracted netlist (build/extracted/ls_up.spice). typ is
 | X 1 us after VDDH is up with VDD at 0 V, started high (worse of the ramp and the VDD loss) | 0.47 uV | 0.11 uV | 0.33 V | B |
 | X 1 us after VDDH is up with VDD at 0 V, started low | 0.86 nV | 0.11 uV | 0.33 V | B |
 | ENECHO through iso_lo with ISO released, after the VDD loss | 5.5 uV | -8.6 uV | | B |
-| VDD below which X reads 0 (slow VDD ramp, A = VDD) | 0.511 V | 0.447 V | | B |
-| slower edge, A at VDD/2 to X at 1.8 V, VDDH 3.6 V, 10 fF | 0.70 ns | 1.15 ns | 2 ns | C |
+| VDD below which X reads 0 (falling VDD, A = VDD). On a rising VDD, X switches at a higher VDD. | 0.511 V | 0.447 V | | B |
+| slower edge, A at VDD/2 to X at 1.8 V, VDDH 3.6 V, 10 fF, A from an ideal source with 100 ps edges | 0.70 ns | 1.15 ns | 2 ns | C |
 | the same at -40 C and VDD 1.08 V | 0.63 ns | 0.77 ns | 2 ns | C |
 
 Run A is `signoff sim signoff/ucslices.toml ls_up --corner typ` (and `--corner slow`), which runs benches/ls_up.sp. Run B runs benches/ls_up_off.sp the same way, and run C benches/ls_up_weak.sp, with `--at vdd=1.08` for the cold row. The same figures are judged by the specification's rows in `signoff run signoff/ucslices.toml`.
 
-Delays for timing come from lib/ucslices_typ.lib and lib/ucslices_slow.lib (see `doc/liberty.md`). At 0.0966 ns of input slew and 23.4 fF of load, A to X takes 461 ps rising and 878 ps falling at typ, and 872 ps and 1488 ps at slow. The falling edge is slower because the latch has to flip against MP1 before the output inverter moves.
+Delays for timing come from lib/ucslices_typ.lib and lib/ucslices_slow.lib (see `doc/liberty.md`). The A-to-X tables are for a straight ramp on A. A kit gate on A is held off its rail by the current through MN2, so ls_up switches later than its Liberty says, most when A rises, and STA through ls_up is optimistic. At 0.0966 ns of input slew and 23.4 fF of load, A to X takes 461 ps rising and 878 ps falling at typ, and 872 ps and 1488 ps at slow. The falling edge is slower because the latch has to flip against MP1 before the output inverter moves.
 
 ## Limits of use
 
 - ISO must be asserted from VDDH power-on until every lane's VDD is up. With VDD near 0.3 V and A = VDD during a slow VDDH ramp, X can follow VDDH up to about 2 V before the default pull-up wins (R4-5).
 - X reads 1 while VDD is above the trip level in the table, even if that is far below the 1.08 V that a lane needs. ENECHO therefore shows that VDD is present, not that it is good (R4-3).
-- Near the trip level VDDH draws up to about 1.7 uA (ff, -40 C) while the latch fights the default pull-up (R4-4).
+- While VDD is between about 0.5 V and the level at which X switches, VDDH draws far more than its static current, most on a rising VDD with A = VDD, where MN1 fights MP2 until the latch flips (R4-4).
 - At 125 C with VDD at 1.08 V and VDDH at 3.6 V, the VDDH current with A = 1 is 92 nA at ss but 239 nA at tt and 506 nA at ff, outside the specification's corners (R4-2).
 
 ## Area
